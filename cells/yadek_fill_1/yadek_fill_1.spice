@@ -1,0 +1,3 @@
+* yadek_fill_1 has no devices
+.subckt yadek_fill_1 VDD VSS
+.ends

@@ -1,0 +1,2 @@
+module yadek_fill_1 ();
+endmodule

@@ -1,0 +1,3 @@
+* yadek_tap_1 has no devices: its ties are wires to the wells
+.subckt yadek_tap_1 VDD VSS
+.ends

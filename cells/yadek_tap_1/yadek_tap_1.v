@@ -1,0 +1,2 @@
+module yadek_tap_1 ();
+endmodule

@@ -1,0 +1,116 @@
+Design review
+=============
+
+This table follows each finding of the plan's design review and of the second review of the plan to the test or run that covers it in the project. A finding whose test belongs to a part that is not built yet has a row in ``signoff/pending`` under the key shown.
+
+Design review of the first-release plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - An nMOS gate starting below y = 0.27 puts its end cap outside the cell, so facing cells across VSS short two gates.
+     - high
+     - nMOS Activ under a gate lies within 0.27 to 0.99, and the generator refuses any gate outside its band.
+     - ``tests/test_layout.py`` (gates 0.01 outside each band edge, and on the edges); ``signoff run`` abutment of every cell pair in flipped rows.
+   * - 2
+     - Two tap cells at one x in rows sharing VSS leave their pSD islands 0.30 apart, under pSD.b.
+     - high
+     - The island stays 0.16 above the bottom edge.
+     - ``signoff run`` abutment, which places the tap cell against itself across VSS. The routed block's DRC is pending (``review:6``).
+   * - 3
+     - The block was routed before its cells had layouts, and GDS is never committed.
+     - high
+     - Every cell is laid out first; ``make`` builds the GDS from the sources.
+     - ``.ci/run`` on a clean clone builds every cell before the sign-off. The routed block is pending (``review:3``).
+   * - 4
+     - The header divider in divide-by-2 cannot follow Q1+ = Q2.
+     - high
+     - The node that DFF2 reads is clamped to Q1 = 1; the model is Q1+ = Q2 | M.
+     - Pending (``review:4``): the header divider is not built yet.
+   * - 5
+     - The floating-node deck counted a gate of unknown level as conducting, so the removed-clamp fault could never fail.
+     - high
+     - Two-valued switch-level evaluation with charge retention from 8 fixed start states.
+     - Pending (``review:5``): the deck is not written yet.
+   * - 6
+     - The block used no yadek_inv_1, so the routed check could not pass.
+     - medium
+     - The clock input passes yadek_inv_1 before yadek_buf_4.
+     - Pending (``review:6``, ``yadek:routed``).
+   * - 7
+     - Benches at two corners and the study repeating them came to about 80 minutes of CI on two cores.
+     - high
+     - The study reads the benches' figures; searches have fixed step counts; characterisation stays under 1,500 runs.
+     - The CI time under ``taskset -c 0,1`` is given in each closing note. The full budget is pending (``review:7``) until characterisation and benches exist.
+   * - 8
+     - A stage's output strap cuts both pin tracks in the gap, and only one Metal1 wire passes a stage above or below its Activ.
+     - high
+     - Crossings run in GatPoly through the gap; the divider floorplans are drawn first.
+     - The flip-flop crosses X and Z in GatPoly and passes ``signoff run`` drc and lvs. The divider floorplans are pending (``review:8``).
+   * - 9
+     - In a block, the facing row closes the tap cell's notch into a pSD hole of at most 0.17 um2, under pSD.l.
+     - high
+     - The plan widened the notch to 0.36 by 0.70. The project goes further: a notch open to the top edge leaves a 0.14 um pSD neck against a facing tap two sites along, so the tap cell has a closed hole of 0.82 x 0.42 um (0.34 um2) instead.
+     - ``signoff run`` abutment of the tap cell with itself across VDD; ``tests/test_layout.py`` checks the hole's area in the written GDS. The routed block's DRC is pending (``review:6``).
+   * - 10
+     - One 0.40 um rail serves two rows; the 8/9 block draws about 0.72 mA.
+     - medium
+     - Power straps at a pitch set from the measured supply current.
+     - Pending (``review:10``).
+   * - 11
+     - A deck exited non-zero on any finding, so ``make`` stopped on the kit's cells.
+     - high
+     - Decks exit 0, 1 or 2; ``make kit-findings`` accepts 1.
+     - Pending (``review:11``).
+   * - 12
+     - A pMOS switch passing a low stops at its threshold.
+     - high
+     - The switch passes a high; DFF2 drives the low.
+     - Pending (``review:12``).
+   * - 13
+     - A late mode change gives a wrong or missing edge rather than a push-out.
+     - high
+     - Mode inputs are bisected on whether Q follows the model, after a bracket check.
+     - Pending (``review:13``).
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan; none was simulated by the reviewer. Each was worked through again against the rule table or the plan before it was entered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 26 30
+
+   * - #
+     - case
+     - answer
+     - test or run
+   * - 1
+     - In divide-by-2 the clamp holds DFF1's output node at VDD, and DFF1's output pMOS can conduct backwards from it into the virtual supply, so DFF1 keeps drawing charge that the header share does not count.
+     - Holds for the plan. The header share must count the clamp's charge with the header's, and no conducting path may lead from the clamped node to the virtual supply while MC = 1.
+     - Pending (``review2:1``): the header divider is not built yet.
+   * - 2
+     - The 8/9 bisection only searches upwards from a passing point, so it can pass above a band of lower frequencies where the header divider miscounts.
+     - Holds for the plan. After the bisection, the bench also runs both ratios at a fixed list of lower frequencies and reports the highest frequency up to which all pass.
+     - Pending (``review2:2``).
+   * - 3
+     - The gap (0.62 um) cannot hold a GatPoly wire and a contact row together (0.75 um), nor pass a column of split gates (0.49 um needed, 0.26 left).
+     - Holds. The true capacity and the Activ heights that allow two lanes are stated in ``doc/template.rst``; the flip-flop is drawn to them.
+     - ``tests/test_template.py`` (the arithmetic against the rule table); the divider floorplans are pending (``review2:3``).
+   * - 4
+     - No bench leaves divide-by-2 after DFF1 has fully discharged.
+     - Holds for the plan. The 8/9 bench and the MC setup runs also start from MC = 1 with DFF1's gated nodes at 0 V and check the first count.
+     - Pending (``review2:4``).
+   * - 5
+     - The 8/9 rows can be met on extracted cells joined by ideal wires.
+     - Holds for the plan. The div89 bench simulates the netlist extracted from the routed block's GDS, wiring included.
+     - Pending (``review2:5``).

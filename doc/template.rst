@@ -1,0 +1,95 @@
+Cell template
+=============
+
+Every yadek cell is drawn on one seven-track template, 2.94 um high, so that each pin meets the Metal2 grid of a block and any two cells abut in rows that alternate R0 and MX. The numbers below are the ones the generator built with; the machine-readable copy is ``tech/yadek7t.toml``. Where a value is a layout rule, the file names its key in the kit's rule table (``sg13g2_tech_default.json``) and the generator reads it from there.
+
+Site and rows
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value (um)
+     - source
+   * - site ``yadek7t``
+     - 0.48 x 2.94, CLASS CORE, SYMMETRY Y
+     - ``lef/yadek7t.lef``, written by ``python3 -m yadek.views site``
+   * - cell width
+     - a whole number of sites
+     - checked by the generator
+   * - rails
+     - Metal1, 0.40 wide, centred on y = 0 (VSS) and y = 2.94 (VDD)
+     - template
+   * - Metal2 tracks
+     - vertical, x = 0.24 + 0.48 i
+     - template
+   * - Metal1 tracks
+     - horizontal, y = 0.21 + 0.42 j
+     - template
+   * - pin tracks
+     - y = 0.63, 1.05, 1.47, 1.89, 2.31
+     - template
+   * - NWell
+     - y = 1.30 to 3.36, full width
+     - template
+   * - pSD band
+     - y = 1.30 to 2.94, full width
+     - template, written as a Magic mask hint
+   * - nMOS Activ under a gate
+     - y = 0.27 to 0.99
+     - template
+   * - pMOS Activ under a gate
+     - y = 1.61 to 2.64
+     - template
+   * - gate length, end cap
+     - 0.13, 0.18
+     - Gat_a1, Gat_c
+   * - Activ, GatPoly, Metal1 inside the side edges
+     - 0.105, 0.09, 0.09
+     - half of Act_b, Gat_b, M1_b
+   * - Metal2 and above
+     - none in a cell
+     - checked by the generator
+
+The generator refuses a cell whose gate Activ leaves its band, whose width is not a whole number of sites, which draws Metal2 or any layer above it, whose Activ or GatPoly comes closer to an edge than the table allows, or which has a signal pin with no on-grid access point. An access point is a crossing of a Metal2 track with a pin track at which the pin's Metal1 encloses a Via1 (V1_a) by V1_c on two opposite sides and V1_c1 on the other two.
+
+After Magic has written a cell, the generator reads the GDS back and checks that pSD inside the cell is exactly the template band (and, in the tap cell, its hole and island), that the prBoundary (189/4) is the cell's box, and that the LEF SIZE agrees with it.
+
+The gap between the strips
+--------------------------
+
+Between the nMOS band (top at 0.99) and the pMOS band (bottom at 1.61) lies a gap of 0.62 um. At full device width the gap holds one of the following, but never two of them:
+
+* one GatPoly wire (0.13 wide, 0.07 from Activ on each side, so 0.27),
+* one row of gate contacts (a GatPoly pad of 0.30, 0.07 from Activ on each side, so 0.44).
+
+A wire beside a contact row needs 0.30 + 0.18 + 0.13 + 2 x 0.07 = 0.75 um, and a GatPoly wire cannot pass a column in which separate nMOS and pMOS gates end, because the two end caps leave 0.26 um where 0.49 um (the wire and Gat_b on both sides) is needed. More than one crossing at a column therefore needs narrower devices there: a cut on pin track 1.05 needs the nMOS Activ top at 0.83 or lower (Cnt_e), and a cut on pin track 1.47 needs the pMOS Activ bottom at 1.69 or higher. ``tests/test_template.py`` keeps this arithmetic against the rule table.
+
+The flip-flop uses exactly this: its nMOS devices are at most 0.52 um wide (Activ top at 0.79 or lower) and its pMOS devices at most 0.80 um (bottom at 1.84 or higher), so the gap widens to at least 1.05 um and holds two lanes, one on pin track 1.05 and one on pin track 1.47.
+
+Tap cell
+--------
+
+Core cells carry no well ties. ``yadek_tap_1`` is three sites wide. It ties the substrate with a P+ Activ just above the VSS rail, inside a pSD island that stays pSD_j (0.30) inside both side edges and 0.16 above the bottom edge, so that two islands facing across a VSS rail keep pSD_b. It ties the NWell with an N+ Activ inside a hole in its own pSD band.
+
+The plan gave the N+ tie a notch open to the top edge. That notch fails the kit's DRC when two tap cells face each other across a VDD rail two sites apart: the corners of the two notches leave a pSD neck 0.14 um wide (pSD.a). A notch open to the edge cannot be sized to avoid this at every offset, because the corners of two notches w wide and d apart are |d - w| apart, and for sites of 0.48 um no width keeps |0.48 k - w| at or above 0.31 for every k. The hole is therefore closed: the band keeps pSD_a (0.31) above it, on both sides, and the hole is 0.82 x 0.42 um (0.34 um2, above pSD_l). The N+ tie stands in the middle of the hole and is strapped to the VDD rail in Metal1. Facing tap cells then meet only through full-width band, and ``signoff run`` abutment is clean for every pair and flip that it places.
+
+The flip-flop
+-------------
+
+.. figure:: figures/yadek_dfftspc_1.png
+
+   yadek_dfftspc_1, 11 sites (5.28 x 2.94 um, 15.52 um2). Made by ``make figures`` (``klayout -zz -r yadek/picture.py``) from the GDS that ``make cells`` writes.
+
+The nMOS strips share one top edge at y = 0.79, so that the contacts of narrow devices stay clear of the VSS rail, and the pMOS strips keep to the top of their band. Where two devices of one strip differ in width, the wider Activ reaches Act_c (0.23) past its gate before it steps down. The three clocked gates that share no column with the rest are joined in GatPoly: the stage 1 pMOS clock gate and the stage 2 clock column by a bridge on the upper lane, and the two clocked nMOS of stages 2 and 3, which flank one VSS contact, by a bridge on the lower lane, where the CK pin sits. X and Z cross the next stage's output strap in GatPoly on the lower lane, and Y reaches its gate column through a GatPoly jog on the upper lane.
+
+Magic and the mask hints
+------------------------
+
+Magic 8.3.629 keeps only the first rectangle of a ``MASKHINTS_PSD`` property set by the ``property`` command, and saves the property empty. The generator therefore writes the hints into the saved ``.mag`` file and reloads it before the GDS and LEF are written, because Magic reads the whole property from a file.
+
+Cell size in the sign-off
+-------------------------
+
+``signoff run`` takes a cell's height from the bounding box of all its layers. By the template, the NWell reaches 0.42 um above the top edge and the rails straddle both edges, so that box is 3.56 um high for every cell, while the cell boundary and the LEF SIZE are 2.94 um. The height rows stay open in ``signoff/pending`` with a reason that starts with 'tool:', and the generator's own boundary check stands in for them. The area figure ``CELL.area_um2`` in ``report.json`` is taken from the boundary (15.52 um2 for the flip-flop); the specification's area rows read the bounding box (19.06 um2 for the flip-flop), which still meets the 21.0 um2 row.

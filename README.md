@@ -1,0 +1,49 @@
+# yadek
+
+yadek is a standard-cell library for the IHP SG13G2 130 nm process at 1.2 V, built from the kit's thin-oxide devices (sg13_lv_nmos, sg13_lv_pmos) on a seven-track template 2.94 um high. Its central cells are single-phase-clock flip-flops and divide-by-2/3 prescalers for high-speed dividers. The library comes with KLayout QA decks that judge a cell library for routability and for dynamic-logic hazards.
+
+Every cell is described in Python (`cells/NAME/layout.py`), which writes a Magic script; Magic draws the cell in batch and writes its GDS, `.mag` and LEF views. Schematics (`cells/NAME/NAME.spice`) are written apart from the layout.
+
+## Set-up
+
+On a fresh machine two commands do all the set-up and work:
+
+    make          # builds every cell and runs the sign-off
+    make test     # runs the unit tests, then make, and passes on SIGNOFF PASS or SIGNOFF OPEN
+
+`.ci/run` installs what the build needs (Debian packages by apt-get, Python packages from `requirements.txt` by pip) and runs `make test`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Magic 8.3 | drawing every cell in batch, GDS and LEF output |
+| KLayout 0.30 (`klayout` Python module) | reading GDS in the generator's checks, pictures of layouts |
+| ngspice 45 | schematic and extracted simulations |
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, Liberty and specification checks |
+| IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | rule table, Magic technology, device models |
+
+`signoff` is a tool that the project needs and does not contain. `make` runs `signoff run signoff/yadek.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each item with its reason, and CI prints that list.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| `tech/yadek7t.toml` | the template numbers; rule values are named by their key in the kit's `sg13g2_tech_default.json` |
+| `yadek/` | the Python package: `template`, `layout` (the generator), `views` (site LEF), `picture` |
+| `cells/NAME/` | layout source, schematic and Verilog model of each cell |
+| `lef/` | committed LEF views, equal to the rebuilt ones (`make views` copies them after a layout change) |
+| `benches/` | ngspice decks of the specification rows |
+| `signoff/` | `yadek.toml`, the locked `yadek.limits.toml`, and `pending` |
+| `tests/` | unit tests; `tests/cases` holds inputs written here |
+| `doc/` | template, design review |
+
+## Cells
+
+| cell | function | width (sites) |
+|---|---|---|
+| yadek_dfftspc_1 | rising-edge TSPC D flip-flop, Q and QN | 11 |
+| yadek_tap_1 | NWell and substrate ties | 3 |
+| yadek_fill_1 | filler | 1 |
+
+The other cells of the first release are listed in `signoff/pending` until they are drawn.
