@@ -4,13 +4,13 @@ XMP1 n1 D VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
 XMP2 X CK n1 VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
 XMN1 X D VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMP3 Y CK VDD VDD sg13_lv_pmos w=0.62u l=0.13u ng=1 m=1
-XMN2 Y X n2 VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
-XMN3 n2 CK VSS VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
+XMN2 Y X n2 VSS sg13_lv_nmos w=0.52u l=0.13u ng=1 m=1
+XMN3 n2 CK VSS VSS sg13_lv_nmos w=0.52u l=0.13u ng=1 m=1
 XMP4 Z Y VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
-XMN4 Z CK n3 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-XMN5 n3 Y VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XMN5 Z Y n3 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XMN4 n3 CK VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 XMP5 Q Z VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
 XMN6 Q Z VSS VSS sg13_lv_nmos w=0.52u l=0.13u ng=1 m=1
-XMP6 QN Q VDD VDD sg13_lv_pmos w=0.44u l=0.13u ng=1 m=1
+XMP6 QN Q VDD VDD sg13_lv_pmos w=0.48u l=0.13u ng=1 m=1
 XMN7 QN Q VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1 m=1
 .ends
