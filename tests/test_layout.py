@@ -102,6 +102,30 @@ def test_side_edges(template):
     assert any("closer than 0.09 um to a side edge" in p for p in cell.check())
 
 
+@pytest.mark.parametrize("first, second", [(0.52, 0.36), (0.36, 0.52)])
+def test_contact_between_gates_of_unequal_width(template, first, second):
+    cell = Cell("case", 1.92, "A B VDD VSS", template)
+    a, b = gate("A", width=first), gate("B", width=second)
+    cell.strip("n", 0.105, 0.52, ["VSS", a, "Y", b, "VSS"], top=0.79)
+    cuts = sorted((r for r in cell.rects if r.layer == "Cont"), key=lambda r: r.x0)
+    middle = [r for r in cuts if a.x1 < r.x0 < b.x0]
+    assert middle and all(r.y0 >= 790 - 360 + 70 for r in middle)
+    wider = a if first > second else b
+    wide = [r for r in cell.rects if r.layer == "nActiv" and r.x0 < wider.x0 and wider.x1 < r.x1]
+    assert len(wide) == 1 and wide[0].y1 - wide[0].y0 == 520
+    if first > second:
+        assert wide[0].x1 == a.x1 + 230
+    else:
+        assert wide[0].x0 == b.x0 - 230
+    assert cell.check() == ["port A has no pin shape", "port B has no pin shape"]
+
+
+def test_stacked_gates_of_unequal_width_are_refused(template):
+    cell = Cell("case", 1.92, "A B VDD VSS", template)
+    with pytest.raises(LayoutError, match="differ in width"):
+        cell.strip("n", 0.105, 0.52, ["VSS", gate("A", width=0.52), "-", gate("B", width=0.36), "Y"], top=0.79)
+
+
 def test_strip_must_end_in_a_contact(template):
     cell = Cell("case", 0.96, "A VDD VSS", template)
     with pytest.raises(LayoutError, match="end in a contact"):

@@ -1,6 +1,5 @@
 import argparse
 import importlib.util
-import os
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -32,7 +31,6 @@ ACTIV_ENCLOSURE = "Cnt_c"
 POLY_ENCLOSURE = "Cnt_d"
 CONT_TO_GATE = "Cnt_f"
 METAL1_ENDCAP = "M1_c1"
-METAL1_WIDTH = "M1_a"
 POLY_SPACE = "Gat_b"
 ACTIV_EXTENSION = "Act_c"
 
@@ -71,14 +69,8 @@ class Rect:
     x1: int
     y1: int
 
-    def contains(self, other):
-        return self.x0 <= other.x0 and self.y0 <= other.y0 and other.x1 <= self.x1 and other.y1 <= self.y1
-
     def overlaps(self, other):
         return self.x0 < other.x1 and other.x0 < self.x1 and self.y0 < other.y1 and other.y0 < self.y1
-
-    def touches(self, other):
-        return self.x0 <= other.x1 and other.x0 <= self.x1 and self.y0 <= other.y1 and other.y0 <= self.y1
 
     def text(self):
         return f"{um(self.x0):.3f} {um(self.y0):.3f} {um(self.x1):.3f} {um(self.y1):.3f}"
@@ -101,10 +93,6 @@ class Gate:
     x1: int = 0
     y0: int = 0
     y1: int = 0
-
-    @property
-    def centre(self):
-        return um((self.x0 + self.x1) // 2)
 
 
 def gate(net, at=None, width=None):
@@ -156,12 +144,6 @@ class Cell:
         self.rects.append(self._box("NWell", 0, t.nwell.bottom, self.width, t.nwell.top))
         self.rail = {"VSS": self.rects[0], "VDD": self.rects[1]}
 
-    def nactiv(self, x0, y0, x1, y1):
-        return self.paint("nActiv", x0, y0, x1, y1)
-
-    def pactiv(self, x0, y0, x1, y1):
-        return self.paint("pActiv", x0, y0, x1, y1)
-
     def ptie(self, x0, y0, x1, y1):
         return self.paint("pTie", x0, y0, x1, y1)
 
@@ -178,16 +160,6 @@ class Cell:
         half = um(self.rule(CONT)) / 2
         return self.paint("Cont", x - half, y - half, x + half, y + half)
 
-    def wire(self, *points, width=None):
-        width = um(self.rule(METAL1_WIDTH)) if width is None else width
-        half = width / 2
-        shapes = []
-        for (xa, ya), (xb, yb) in zip(points, points[1:]):
-            if xa != xb and ya != yb:
-                raise LayoutError(f"{self.name}: Metal1 wire from {xa},{ya} to {xb},{yb} is not Manhattan")
-            shapes.append(self.metal1(min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half))
-        return shapes
-
     def pin(self, name, *rects, direction="input", use="signal"):
         if name not in self.ports:
             raise LayoutError(f"{self.name}: pin {name} is not in the port list")
@@ -195,39 +167,38 @@ class Cell:
         self.pins[name] = Pin(name, shapes, direction, use)
         return shapes
 
-    def diffusion_contacts(self, layer, x, y0, y1):
-        """A column of contacts centred on x between y0 and y1, with its Metal1 strap."""
-        cut = self.rule(CONT)
-        space = self.rule(CONT_SPACE)
-        enclosure = self.rule(ACTIV_ENCLOSURE) if layer != "GatPoly" else self.rule(POLY_ENCLOSURE)
-        top, bottom = nm(y1) - enclosure, nm(y0) + enclosure
-        count = max(1, (top - bottom + space) // (cut + space))
+    def _spread(self, low, high):
+        # centres of as many cuts as fit between low and high, at the least spacing, centred on the grid
+        cut, space = self.rule(CONT), self.rule(CONT_SPACE)
+        count = max(1, (high - low + space) // (cut + space))
         span = count * cut + (count - 1) * space
-        first = bottom + (top - bottom - span) // 2 // GRID * GRID
-        for i in range(count):
-            yc = first + i * (cut + space) + cut // 2
-            self.cont(x, um(yc))
-        endcap = self.rule(METAL1_ENDCAP)
-        return self.metal1(x - um(cut) / 2, um(first - endcap), x + um(cut) / 2, um(first + span + endcap))
+        first = low + (high - low - span) // 2 // GRID * GRID
+        return [first + i * (cut + space) + cut // 2 for i in range(count)]
+
+    def diffusion_contacts(self, layer, x, y0, y1):
+        # a column of contacts on x between y0 and y1, under one Metal1 strap
+        enclosure = self.rule(ACTIV_ENCLOSURE) if layer != "GatPoly" else self.rule(POLY_ENCLOSURE)
+        centres = self._spread(nm(y0) + enclosure, nm(y1) - enclosure)
+        for y in centres:
+            self.cont(x, um(y))
+        half = um(self.rule(CONT)) / 2
+        endcap = um(self.rule(METAL1_ENDCAP))
+        return self.metal1(x - half, um(centres[0]) - half - endcap, x + half, um(centres[-1]) + half + endcap)
 
     def cont_row(self, activ):
-        """A row of contacts along the middle of a tie's Activ."""
-        cut = self.rule(CONT)
-        space = self.rule(CONT_SPACE)
+        # a row of contacts along the middle of a tie
         enclosure = self.rule(ACTIV_ENCLOSURE)
-        left, right = activ.x0 + enclosure, activ.x1 - enclosure
-        count = max(1, (right - left + space) // (cut + space))
-        span = count * cut + (count - 1) * space
-        first = left + (right - left - span) // 2 // GRID * GRID
         y = um((activ.y0 + activ.y1) // 2)
-        for i in range(count):
-            self.cont(um(first + i * (cut + space) + cut // 2), y)
+        for x in self._spread(activ.x0 + enclosure, activ.x1 - enclosure):
+            self.cont(um(x), y)
+
+    def set_psd(self, rects):
+        self.psd_hints = [self._box("pSD", *(nm(v) for v in r)) for r in rects]
 
     def strip(self, kind, x, width, items, bottom=None, top=None):
-        """One Activ strip from x. Items are contact columns (a net name, or (net, x) to place its centre),
-        gates (gate(net), gate(net, at=x) for its left edge, gate(net, width=w) for its own width) and '-'
-        for an uncontacted node. The pieces keep to the band's bottom (nMOS) or top (pMOS) edge unless
-        bottom or top is given."""
+        # items: a net name, or (net, x centre), is a contact column; gate(net, at=x0, width=w) is a gate;
+        # '-' is a node without contact. Pieces keep to the band's bottom (nMOS) or top (pMOS) edge
+        # unless bottom or top is given.
         t = self.template
         layer = {"n": "nActiv", "p": "pActiv"}[kind]
         band = t.nmos_band if kind == "n" else t.pmos_band
@@ -296,8 +267,8 @@ class Cell:
         return Rect(layer, start, y0, stop, y1), columns
 
     def _boundary(self, places, index, cut):
-        """Where the Activ pieces of two neighbouring gates meet: at the node between them, or, where their
-        widths differ, Act_c beyond the wider gate so that its drain and source keep their extension."""
+        # Activ pieces of two gates meet in the node between them or, where their widths differ, Act_c
+        # beyond the wider gate, so that its drain and source keep their extension
         what, thing = places[index]
         if what == "gate":
             raise LayoutError(f"{self.name}: gates {thing.net} and its neighbour share no node")
@@ -323,13 +294,12 @@ class Cell:
         return wanted
 
     def join(self, lower, upper):
-        """GatPoly through the gap, making one gate column of an nMOS and a pMOS gate."""
+        # GatPoly through the gap, joining an nMOS and a pMOS gate into one column
         if (lower.x0, lower.x1) != (upper.x0, upper.x1):
             raise LayoutError(f"{self.name}: gates {lower.net} and {upper.net} are not in one column")
         return self.gatpoly(um(lower.x0), um(lower.y1), um(lower.x1), um(upper.y0))
 
     def gate_contact(self, x, y, poly=None):
-        """Contact on GatPoly centred at (x, y), with its GatPoly pad and Metal1 landing."""
         cut = um(self.rule(CONT))
         pad = cut / 2 + um(self.rule(POLY_ENCLOSURE))
         self.gatpoly(x - pad, y - pad, x + pad, y + pad)
@@ -385,7 +355,7 @@ class Cell:
         return region.merged()
 
     def access_points(self, name):
-        """Crossings of Metal2 and pin tracks where the pin's connected Metal1 encloses a Via1."""
+        # crossings of Metal2 and pin tracks where the pin's connected Metal1 encloses a Via1
         import klayout.db as db
 
         t = self.template
@@ -517,7 +487,7 @@ def layer_region(layout, top, layer, datatype):
 
 
 def check_psd(cell, gds):
-    """The written pSD, within the cell, must be exactly the template's band (and any drawn island)."""
+    # pSD written inside the cell must be exactly the hints: the band, and in the tap its hole and island
     import klayout.db as db
 
     layout, top = read_gds(cell, gds)
@@ -531,7 +501,6 @@ def check_psd(cell, gds):
 
 
 def check_boundary(cell, gds, lef):
-    """The cell boundary in the GDS and the SIZE in the LEF are the cell's width by the template height."""
     import klayout.db as db
 
     layout, top = read_gds(cell, gds)

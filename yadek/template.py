@@ -59,8 +59,7 @@ class Band:
 
 
 class Template:
-    """Numbers of the cell template in nanometres, with rule values read by key."""
-
+    # template numbers in nanometres; a string in the file names a key of the kit's rule table
     def __init__(self, path=DEFAULT_TEMPLATE):
         self.path = Path(path)
         try:

@@ -1,4 +1,4 @@
-from yadek.template import nm, um
+from yadek.template import um
 
 SITES = 3
 PORTS = "VDD VSS"
@@ -51,4 +51,4 @@ def draw(cell):
     island_top = um(ptie.y1) + psd_enclosure
     hints.append((island_inset, island_bottom, width - island_inset, island_top))
 
-    cell.psd_hints = [cell._box("pSD", *(nm(v) for v in h)) for h in hints]
+    cell.set_psd(hints)
