@@ -299,13 +299,13 @@ class Cell:
             raise LayoutError(f"{self.name}: gates {lower.net} and {upper.net} are not in one column")
         return self.gatpoly(um(lower.x0), um(lower.y1), um(lower.x1), um(upper.y0))
 
-    def gate_contact(self, x, y, poly=None):
+    def gate_contact(self, x, y, landing="horizontal"):
         cut = um(self.rule(CONT))
         pad = cut / 2 + um(self.rule(POLY_ENCLOSURE))
         self.gatpoly(x - pad, y - pad, x + pad, y + pad)
         self.cont(x, y)
         endcap = um(self.rule(METAL1_ENDCAP))
-        if poly == "vertical":
+        if landing == "vertical":
             return self.metal1(x - cut / 2, y - cut / 2 - endcap, x + cut / 2, y + cut / 2 + endcap)
         return self.metal1(x - cut / 2 - endcap, y - cut / 2, x + cut / 2 + endcap, y + cut / 2)
 

@@ -79,11 +79,11 @@ def draw(cell):
 
     # Z, crossing under Q in GatPoly
     cell.metal1(3.06, strap_low, 3.22, strap_high)
-    cell.gate_contact(3.28, LOWER, poly="vertical")
+    cell.gate_contact(3.28, LOWER, landing="vertical")
     cell.gatpoly(3.13, 0.985, 3.97, 1.115)
 
     # Q and QN
-    cell.gate_contact(4.415, UPPER, poly="vertical")
+    cell.gate_contact(4.415, UPPER, landing="vertical")
     cell.pin("Q", (3.57, strap_low, 3.73, strap_high), (3.57, 1.365, 4.495, 1.575),
              (3.495, 1.745, 3.73, 2.455), direction="output")
     cell.pin("QN", (4.675, strap_low, 4.835, strap_high), (4.455, 2.165, 4.835, 2.455),
