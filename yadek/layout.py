@@ -175,9 +175,9 @@ class Cell:
         first = low + (high - low - span) // 2 // GRID * GRID
         return [first + i * (cut + space) + cut // 2 for i in range(count)]
 
-    def diffusion_contacts(self, layer, x, y0, y1):
-        # a column of contacts on x between y0 and y1, under one Metal1 strap
-        enclosure = self.rule(ACTIV_ENCLOSURE) if layer != "GatPoly" else self.rule(POLY_ENCLOSURE)
+    def diffusion_contacts(self, x, y0, y1):
+        # a column of contacts on x between the Activ edges y0 and y1, under one Metal1 strap
+        enclosure = self.rule(ACTIV_ENCLOSURE)
         centres = self._spread(nm(y0) + enclosure, nm(y1) - enclosure)
         for y in centres:
             self.cont(x, um(y))
@@ -258,7 +258,7 @@ class Cell:
                 near = [places[i][1].width for i in (index - 1, index + 1)
                         if 0 <= i < len(places) and places[i][0] == "gate"]
                 y0, y1 = vertical(min(near))
-                columns.setdefault(net, []).append(self.diffusion_contacts(layer, um(left + cut // 2), um(y0), um(y1)))
+                columns.setdefault(net, []).append(self.diffusion_contacts(um(left + cut // 2), um(y0), um(y1)))
                 if index in (0, len(places) - 1):
                     centre = left + cut // 2
                     edge = start if index == 0 else stop
