@@ -37,7 +37,7 @@ What is measured
    * - delay and transition tables
      - 5 input transitions (0.01 to 0.16 ns) by 5 loads; one run a transition, with one copy of the cell for each load
    * - internal energy
-     - supply charge of each copy over the event's window, less a static current times the window's length and, where an output rises, its load's C V\ :sup:`2`; the static current is the one before the edge in the flip-flops' tables, and the settled one at the end of the window for input pins and the dividers, whose ratioed stages draw a static current that differs from state to state; on the output pin's group for the clocked or input event, and on an input pin for an event that moves no output
+     - supply charge of each copy over the event's window, less the charge of a baseline and, where an output rises, its load's C V\ :sup:`2`. In the flip-flops' tables the baseline is a copy that gets the same clock with D held at the level the edge captures, so that it ends in the same state with no output event; the ratioed stages of yadek_dffetspc_1 draw a static current that changes across the edge, and a static current taken from one side of the edge would be wrong on the other. For input pins and the dividers the baseline is the settled static current at the end of the window times the window's length. The energy is given on the output pin's group for the clocked or input event, and on an input pin for an event that moves no output
    * - pin capacitance
      - charge through a sense source over one rising and one falling edge, divided by VDD
    * - leakage
@@ -49,14 +49,18 @@ What is measured
    * - maximum CK transition
      - the slowest CK edge, up to 5 ns, at which the flip-flop still captures 0, 1 and 0 with its outputs sampled after the fall of CK
 
-The divide-by-2/3 cells have no reset, so every run sets the stored state by ``.ic`` on the nets that hold it while CK is low (C1 = !Q1, C2 = !Q2 and Q), and starts in state 10, the one state in which the mode pin decides the next one. Their tables take each entry as the slower of the two modes. The setup and hold of the mode pin (DC or MC) are found by bisection on the time of its change against the rising edge of CK, with Q required to follow the model within 10 % of a rail after each of the next three edges, and, wherever the model keeps Q, never to move by half its swing; a push-out criterion has nothing to measure here, because a late mode change gives a wrong or missing edge. Both ends of the bracket are tried first, and a bracket that holds no fail, or no pass, stops the characterisation (``tests/test_characterise.py`` holds such a bracket). Their leakage is the DC operating point with CK and the mode pin held, from both stored states, reported for each state that the operating point holds with Q at a rail. Their Liberty has two ``ff`` groups: DFF1's ``next_state`` names the output pin (``"Q"``), because OpenSTA warns when a ``next_state`` names the variable of a later group, and DFF2's is ``"!IQ & (!IQ1 | DC)"``.
+The divide-by-2/3 cells have no reset, so every run sets the stored state by ``.ic`` on the nets that hold it while CK is low (C1 = !Q1, C2 = !Q2 and Q in yadek_div23pt_1, Q1B, Z2 and Q in yadek_div23hd_1). The tables start in state 10, the one state in which the mode pin decides the next one, and take each entry as the slower of the two modes.
+
+The setup and hold of the mode pin (DC or MC) are found by bisection on the time of its change against the rising edge of CK, with Q required to follow the model within 10 % of a rail after every edge, and, wherever the model keeps Q, never to move by half its swing. A push-out criterion has nothing to measure here, because a late mode change gives a wrong or missing edge. Each run starts in the power-up state 00 that the start nets of ``signoff/yadek.toml`` give, two lead-in edges take the cell to state 10, and Q is judged over those edges and the three after the change, with a 1 fF load. A hold violation shows as a runt pulse on Q, which a state set by ``.ic`` alone and a 6 fF load both hide: from such a start the DC hold of yadek_div23pt_1 rising came out at -10.2 ps at typ_1p20V_25C, where the cell fails at -4.9 ps after a clocked lead-in. Both ends of the bracket are tried first, and a bracket that holds no fail, or no pass, stops the characterisation (``tests/test_characterise.py`` holds such a bracket and checks the start, lead-in and load of every run). In yadek_div23hd_1 each setup and hold runs a second time with DFF1's gated nodes (VV, N1 and X1) at 0 V by ``.ic``, as after a long divide-by-2, and Liberty takes the later of the two.
+
+Their leakage is the DC operating point with CK and the mode pin held, from both stored states, reported for each state that the operating point holds with Q at a rail. Their Liberty has two ``ff`` groups: DFF1's ``next_state`` names the output pin (``"Q"``, and ``"Q | MC"`` in yadek_div23hd_1), because OpenSTA warns when a ``next_state`` names the variable of a later group, and DFF2's is ``"!IQ & (!IQ1 | DC)"`` (MC in yadek_div23hd_1).
 
 The clock buffer's output transition into four flip-flop CK pins, at its slowest tabled input transition, must stay inside the flip-flop's maximum CK transition at each corner; ``python3 -m yadek.characterise`` checks it and fails otherwise.
 
 Results
 -------
 
-From ``make characterise`` on the commit that added the two divide-by-2/3 and E-TSPC recipes, on 8 cores: 434 ngspice runs (yadek_dfftspc_1 and yadek_dffetspc_1 73 each, yadek_buf_4 7, yadek_div23pt_1 63 at typ_1p20V_25C and 65 at slow_1p08V_125C) in 8.0 minutes of wall time and 32.7 minutes of processor time, within the budget of 1,500 runs. The table below holds the first two cells; ``doc/cells.rst`` gives every cell. Delays are at the middle of the tables (0.04 ns input transition, 6 fF load for the flip-flop and 12 fF for the buffer).
+From ``make characterise`` on the commit that took the flip-flops' energy against a baseline copy and the mode pin's constraints after a clocked lead-in, with 6 workers on a machine that a layout run shared: 434 ngspice runs (yadek_dfftspc_1 and yadek_dffetspc_1 73 each, yadek_buf_4 7, yadek_div23pt_1 63 at typ_1p20V_25C and 65 at slow_1p08V_125C) in 13.4 minutes of wall time and 70.8 minutes of processor time, within the budget of 1,500 runs. The table below holds the first two cells; ``doc/cells.rst`` gives every cell. Delays are at the middle of the tables (0.04 ns input transition, 6 fF load for the flip-flop and 12 fF for the buffer).
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +88,7 @@ From ``make characterise`` on the commit that added the two divide-by-2/3 and E-
      - 4.09 / 1.84
    * - yadek_dfftspc_1 energy of a Q rise plus a Q fall (fJ)
      - 13.1
-     - 10.7
+     - 10.6
    * - yadek_buf_4 A to X, rise / fall (ps)
      - 65.9 / 64.9
      - 96.5 / 93.7
@@ -126,6 +130,8 @@ The E-TSPC stages are ratioed, so yadek_dffetspc_1 and yadek_div23pt_1 draw a st
    * - yadek_div23pt_1, CK low
      - 0.003
      - 0.001
+
+The energy of a Q rise plus a Q fall of yadek_dffetspc_1 at the middle of its tables is 6.8 fJ at typ_1p20V_25C and 5.8 fJ at slow_1p08V_125C, against a baseline copy that ends in the same state. ``signoff run`` measures the same sum again in its arcs check, from the supply charge over a window that begins some 60 to 90 ps before the clock edge, less the static current at the end of the window over the whole window. For this cell that subtraction takes the current of the state after the edge over the part of the window before it, where another state's current flows: at typ_1p20V_25C, 10 ps and 1 fF, the check measured 2.99 fJ where the table gives 6.5 fJ, and passed it. A static current taken from before the edge, which the flip-flops' tables used before the baseline copy, gave -16.3 fJ there and failed the check.
 
 Stage 3 of a ratioed flip-flop holds its nMOS on CK at the narrowest width that the generator's contact column allows (0.30 um), which sets the 110 uA. While the clock runs, each state lasts half a period, so this current is part of the energy an input cycle that ``doc/cells.rst`` gives.
 

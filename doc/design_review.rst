@@ -79,7 +79,7 @@ Design review of the first-release plan
      - A late mode change gives a wrong or missing edge rather than a push-out.
      - high
      - Mode inputs are bisected on whether Q follows the model, after a bracket check.
-     - The setup and hold of DC are bisected on whether Q follows the model over the next three edges (``yadek.characterise``, Divider), and ``signoff run`` arcs holds the cell to them. ``tests/test_characterise.py`` refuses a bracket that holds no fail. MC's come with the header divider (``review:13``).
+     - The setup and hold of DC are bisected on whether Q follows the model over two lead-in edges from power-up and the next three edges, at the lightest load (``yadek.characterise``, Divider), and ``signoff run`` arcs holds the cell to them. ``tests/test_characterise.py`` refuses a bracket that holds no fail and checks the start, lead-in and load of each run. MC's come with the header divider (``review:13``).
 
 Second review of the plan
 -------------------------

@@ -365,15 +365,34 @@ def test_mode_pin_bracket_that_holds_no_fail_is_refused(monkeypatch, kind):
 
 
 def test_mode_pin_constraint_from_a_made_up_edge(monkeypatch):
-    # a cell that follows the model whenever the mode pin moves 30 ps or more before the edge
+    # a cell that follows the model whenever the mode pin moves 30 ps or more before the judged edge,
+    # the third, after two lead-in edges from the power-up state
     from yadek.characterise import NS, Divider, full_swing
 
     cell = Divider("yadek_div23pt_1", "typ_1p20V_25C")
-    edge = cell.starts(3)[0] + full_swing(cell.clock_slew) / 2
+    edge = cell.starts(5)[2] + full_swing(cell.clock_slew) / 2
 
-    def follows(clock, start, mode_edges, modes, samples, tag, load=0.006):
+    def follows(clock, mode_start, mode_edges, modes, samples, tag, **kwargs):
         moved = mode_edges[0][0] + full_swing(cell.mode_slew) / 2
         return edge - moved >= 0.030 * NS
 
     monkeypatch.setattr(cell, "follows", follows)
     assert cell.constraint("setup", "fall") == pytest.approx(0.030, abs=0.003)
+
+
+@pytest.mark.parametrize("kind, modes", [("setup", [0, 0, 1, 1, 1]), ("hold", [0, 0, 0, 1, 1])])
+def test_mode_pin_constraint_runs_from_power_up_at_the_lightest_load(monkeypatch, kind, modes):
+    # a runt pulse on Q shows at the lightest load after a clocked lead-in, not from a state set by .ic
+    from yadek.characterise import Divider
+
+    cell = Divider("yadek_div23pt_1", "typ_1p20V_25C")
+    seen = []
+
+    def follows(clock, mode_start, mode_edges, judged_modes, samples, tag, load=0.006, start=None, **kwargs):
+        seen.append((load, start, list(judged_modes), len(clock), len(samples)))
+        return len(seen) % 2 == 1
+
+    monkeypatch.setattr(cell, "follows", follows)
+    cell.constraint(kind, "rise")
+    assert {entry[:3] for entry in [(s[0], s[1], tuple(s[2])) for s in seen]} == {(cell.loads[0], (0, 0), tuple(modes))}
+    assert all(s[3] == 10 and s[4] == 5 for s in seen)

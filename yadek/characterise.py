@@ -71,6 +71,16 @@ class Cell:
     def folder(self, task):
         return BUILD / "char" / self.name / self.corner.name / task
 
+    def clocked_tables(self, results):
+        # the table rows by slew, and the maximum CK transition, which the tables must not pass
+        tables = [results[("table", (i,))] for i in range(len(SLEWS))]
+        rows = {key: [row[key] for row in tables] for key in tables[0]}
+        max_transition = results[("max_transition", ())]
+        if SLEWS[-1] > max_transition:
+            raise SimulationError(f"{self.name} at {self.corner.name}: the tables reach {SLEWS[-1]} ns of CK "
+                                  f"transition, past its maximum of {max_transition:.4f} ns")
+        return rows, max_transition
+
     def simulate(self, task, body, commands, results):
         deck = spice.header(self.corner, [self.netlist], f"{self.name} {task} at {self.corner.name}")
         deck += f"VDD vdd 0 {{vdd}}\n{body}" + spice.control(commands, results)
@@ -253,8 +263,16 @@ class TspcFlop(Cell):
         commands = [tran(stop)]
         results = []
         half = self.period / 2
+        # beside each loaded cell, two with D held high and low: each keeps the state that one capturing
+        # edge leaves, so the same clock with no output event gives the baseline of that edge
+        body += "VDHIGH dhigh 0 {vdd}\nVDLOW dlow 0 0\n"
+        baselines = {2: ("high", "dhigh"), 3: ("low", "dlow")}
         for j, load in enumerate(self.loads):
             body += self.instance(j, f"q{j}", f"qn{j}", "ck", "d") + f"CQ{j} q{j} 0 {load}p\nCQN{j} qn{j} 0 {load}p\n"
+            for level, node in baselines.values():
+                copy = f"{j}{level}"
+                body += self.instance(copy, f"q{copy}", f"qn{copy}", "ck", node)
+                body += f"CQ{copy} q{copy} 0 {load}p\nCQN{copy} qn{copy} 0 {load}p\n"
             for out, first, second in ((f"q{j}", "rise", "fall"), (f"qn{j}", "fall", "rise")):
                 for edge_number, direction in ((2, first), (3, second)):
                     tag = f"{out}_{direction}"
@@ -267,12 +285,11 @@ class TspcFlop(Cell):
                         f"targ v({out}) val={high} {direction}=1 td={after}",
                     ]
                     results += [f"d_{tag}", f"t_{tag}"]
-            commands += [f"meas tran leak{j} avg i(vdd{j}) from={starts[1] - 0.1 * NS} to={starts[1]}"]
-            for edge_number in (2, 3):
+            for edge_number, (level, _) in baselines.items():
                 t = starts[edge_number - 1]
-                commands.append(f"meas tran q{edge_number}_{j} integ i(vdd{j}) from={t} to={t + half}")
-                results.append(f"q{edge_number}_{j}")
-            results.append(f"leak{j}")
+                for name, supply in ((f"q{edge_number}_{j}", f"vdd{j}"), (f"b{edge_number}_{j}", f"vdd{j}{level}")):
+                    commands.append(f"meas tran {name} integ i({supply}) from={t} to={t + half}")
+                    results.append(name)
         values = self.simulate(f"table_{index}", body, commands, results)
         rows = {}
         for j, load in enumerate(self.loads):
@@ -280,11 +297,10 @@ class TspcFlop(Cell):
                 for direction in ("rise", "fall"):
                     rows.setdefault(f"{out}_delay_{direction}", []).append(values[f"d_{out}{j}_{direction}"] / NS)
                     rows.setdefault(f"{out}_transition_{direction}", []).append(values[f"t_{out}{j}_{direction}"] / NS)
-            # the current before the capturing edges stands for leakage; the Q-rise event charges the Q load,
-            # and the Q-fall event the QN load
-            leak = -values[f"leak{j}"]
-            rise_charge = -values[f"q2_{j}"] - leak * half
-            fall_charge = -values[f"q3_{j}"] - leak * half
+            # the event's charge beyond that of the same edge with no output event; the Q-rise event charges
+            # the Q load, and the Q-fall event the QN load
+            rise_charge = -values[f"q2_{j}"] + values[f"b2_{j}"]
+            fall_charge = -values[f"q3_{j}"] + values[f"b3_{j}"]
             rows.setdefault("q_energy_rise", []).append((rise_charge * vdd - load * PF * vdd ** 2) / PF)
             rows.setdefault("q_energy_fall", []).append((fall_charge * vdd - load * PF * vdd ** 2) / PF)
         return rows
@@ -359,7 +375,7 @@ class TspcFlop(Cell):
         # D at the level that sets Q = start_q at the first edge, then the given (time, slew) changes
         return waveform("D", "d", 1 if start_q else 0, edges, self.vdd)
 
-    def constraint(self, kind, data):
+    def constraint(self, kind, data, gated=False):
         # setup: D reaches its new level t before the CK edge; hold: D leaves the captured level t after it
         first = 0.2 * NS
         t_edge = self.crossing(first + self.period, self.clock_slew)
@@ -467,12 +483,7 @@ class TspcFlop(Cell):
         return result
 
     def assemble(self, results):
-        tables = [results[("table", (i,))] for i in range(len(SLEWS))]
-        rows = {key: [row[key] for row in tables] for key in tables[0]}
-        max_transition = results[("max_transition", ())]
-        if SLEWS[-1] > max_transition:
-            raise SimulationError(f"{self.name} at {self.corner.name}: the tables reach {SLEWS[-1]} ns of CK "
-                                  f"transition, past its maximum of {max_transition:.4f} ns")
+        rows, max_transition = self.clocked_tables(results)
         pins = results[("capacitance", ())]
         constraints = {(kind, data): results[("constraint", (kind, data))]
                        for kind in ("setup", "hold") for data in ("rise", "fall")}
@@ -528,22 +539,31 @@ class Divider(Cell):
     clock_slew = 0.05
     mode_slew = 0.05
     edges = 6
-    # the state before the first edge, 10, is the one in which the mode pin decides the next state
+    # the state before the first edge, 10, is the one in which the mode pin decides the next state;
+    # power_up is the state that the start nets of the sign-off configuration give
     start = (1, 0)
+    power_up = (0, 0)
+    # the net that holds !Q2 while CK is low, and the nets that a header leaves to leakage
+    output_store = "c2"
+    gated_nets = ()
+    constraint_starts = (False,)
 
     def jobs(self):
         job = lambda task, *args: Job(self.name, self.corner.name, task, args)
         jobs = [job("table", i) for i in range(len(SLEWS))]
         jobs += [job("max_transition"), job("capacitance"), job("leakage")]
-        jobs += [job("constraint", kind, data) for kind in ("setup", "hold") for data in ("rise", "fall")]
+        jobs += [job("constraint", kind, data, gated) for kind in ("setup", "hold") for data in ("rise", "fall")
+                 for gated in self.constraint_starts]
         return jobs
 
-    def instance(self, index, q, ck, mode, state=None):
+    def instance(self, index, q, ck, mode, state=None, gated=False):
         lines = f"X{index} {q} {ck} {mode} vdd{index} 0 {self.name}\nVDD{index} vdd{index} 0 {{vdd}}\n"
         if state is not None:
             # Q is a port, so its net is the instance's own output node
             nodes = {net: (q if net == "q" else f"x{index}.{net}") for net in self.state_nets}
             levels = " ".join(f"v({nodes[net]})={rule(*state) * self.vdd:g}" for net, rule in self.state_nets.items())
+            if gated:
+                levels += "".join(f" v(x{index}.{net})=0" for net in self.gated_nets)
             lines += f".ic {levels}\n"
         return lines
 
@@ -551,15 +571,17 @@ class Divider(Cell):
         period = period or self.period
         return [0.5 * period + k * period for k in range(count)]
 
-    def follows(self, clock_edges, mode_start, mode_edges, modes, samples, tag, load=0.006, step=0.5e-12):
+    def follows(self, clock_edges, mode_start, mode_edges, modes, samples, tag, load=0.006, step=0.5e-12,
+                start=None, gated=False):
         # from the start state, Q sampled after each edge must be the model's, with modes[k] at edge k
         vdd = self.vdd
+        start = start or self.start
         body = waveform("CK", "ck", 0, clock_edges, vdd) + waveform("M", "m", mode_start, mode_edges, vdd)
-        body += self.instance(0, "q", "ck", "m", self.start) + f"CQ q 0 {load}p\n"
+        body += self.instance(0, "q", "ck", "m", start, gated) + f"CQ q 0 {load}p\n"
         commands = [tran(samples[-1] + 0.1 * NS, step), "set wr_singlescale", "wrdata wave.txt v(ck) v(q)"]
         commands += [f"meas tran q{k} find v(q) at={t}" for k, t in enumerate(samples)]
         values = self.simulate(tag, body, commands, [f"q{k}" for k in range(len(samples))])
-        expected = divider_outputs(self.start, modes, self.header)
+        expected = divider_outputs(start, modes, self.header)
         if not all(abs(values[f"q{k}"] - level * vdd) <= LEVEL * vdd for k, level in enumerate(expected)):
             return False
         # where the model keeps Q, it must not move by half its swing
@@ -568,7 +590,7 @@ class Divider(Cell):
         if len(edges) < len(expected):
             return False
         bounds = [0.0] + edges + [times[-1]]
-        levels = [self.start[1]] + expected
+        levels = [start[1]] + expected
         for k in range(len(levels)):
             stands = k == 0 or levels[k] == levels[k - 1]
             if not stands:
@@ -631,33 +653,38 @@ class Divider(Cell):
                 rows[key].append(worst(figures, where=f"{self.name} {key}"))
         return rows
 
-    def constraint(self, kind, data):
-        # setup: the mode pin reaches its new level t before the first edge; hold: it leaves its old level
-        # t after it. The cell starts in 10, where the mode decides the next state, and Q is judged after
-        # three edges against the model
+    def constraint(self, kind, data, gated=False):
+        # setup: the mode pin reaches its new level t before the judged edge; hold: it leaves its old level
+        # t after it. The cell powers up in 00 and two lead-in edges take it to 10, where the mode decides
+        # the next state; Q is judged over those edges and three more against the model, at the lightest
+        # load. A start state set by .ic alone, or a heavier load, hides a runt pulse on Q that a hold
+        # violation after the clocked lead-in gives.
         vdd = self.vdd
-        starts = self.starts(3)
+        lead = 2
+        starts = self.starts(lead + 3)
         clock = []
         for t in starts:
             clock += [(t, self.clock_slew), (t + self.period / 2, self.clock_slew)]
-        edge = starts[0] + full_swing(self.clock_slew) / 2
+        edge = starts[lead] + full_swing(self.clock_slew) / 2
         samples = [t + 0.45 * self.period for t in starts]
         half_mode = full_swing(self.mode_slew) / 2
         before, after = (0, 1) if data == "rise" else (1, 0)
         counter = iter(range(100))
         if kind == "setup":
-            modes = [after] * 3
+            modes = [before] * lead + [after] * 3
 
             def move(t):
                 return [(edge - t * NS - half_mode, self.mode_slew)]
         else:
-            modes = [before] + [after] * 2
+            modes = [before] * (lead + 1) + [after] * 2
 
             def move(t):
                 return [(edge + t * NS - half_mode, self.mode_slew)]
 
         def passes(t):
-            return self.follows(clock, before, move(t), modes, samples, f"{kind}_{data}_{next(counter)}")
+            tag = f"{kind}_{data}{'_gated' if gated else ''}_{next(counter)}"
+            return self.follows(clock, before, move(t), modes, samples, tag, load=self.loads[0],
+                                start=self.power_up, gated=gated)
 
         good, bad = self.window_range
         return bisect(passes, good, bad, STEPS, where=f"{self.name} {kind} of the mode pin {data}")
@@ -711,7 +738,7 @@ class Divider(Cell):
                     j = len(cases)
                     body += f"VCK{j} ck{j} 0 {ck * vdd}\nVM{j} m{j} 0 {mode * vdd}\n"
                     body += self.instance(j, f"q{j}", f"ck{j}", f"m{j}")
-                    body += f".nodeset v(q{j})={q2 * vdd} v(x{j}.c2)={(1 - q2) * vdd}\n"
+                    body += f".nodeset v(q{j})={q2 * vdd} v(x{j}.{self.output_store})={(1 - q2) * vdd}\n"
                     commands += [f"let i{j} = i(vdd{j})", f"let q{j} = v(q{j})"]
                     results += [f"i{j}", f"q{j}"]
                     cases.append((ck, mode))
@@ -730,20 +757,18 @@ class Divider(Cell):
         return [{"when": when, "value": value} for when, value in sorted(states.items())]
 
     def assemble(self, results):
-        tables = [results[("table", (i,))] for i in range(len(SLEWS))]
-        rows = {key: [row[key] for row in tables] for key in tables[0]}
-        max_transition = results[("max_transition", ())]
-        if SLEWS[-1] > max_transition:
-            raise SimulationError(f"{self.name} at {self.corner.name}: the tables reach {SLEWS[-1]} ns of CK "
-                                  f"transition, past its maximum of {max_transition:.4f} ns")
+        rows, max_transition = self.clocked_tables(results)
         pins = results[("capacitance", ())]
         arc = {"related": "CK", "type": "rising_edge", "sense": "non_unate",
                "delay_rise": rows["delay_rise"], "delay_fall": rows["delay_fall"],
                "transition_rise": rows["transition_rise"], "transition_fall": rows["transition_fall"],
                "energy_rise": rows["energy_rise"], "energy_fall": rows["energy_fall"]}
         mode = self.mode_pin
-        constraints = {f"{kind}_{data}": results[("constraint", (kind, data))]
-                       for kind in ("setup", "hold") for data in ("rise", "fall")}
+        # each constraint is the later of its starts, steady running and, in the header cell, gated nodes at 0 V
+        starts = {f"{kind}_{data}": {("gated" if gated else "running"): results[("constraint", (kind, data, gated))]
+                                     for gated in self.constraint_starts}
+                  for kind in ("setup", "hold") for data in ("rise", "fall")}
+        constraints = {key: worst(list(values.values()), where=f"{self.name} {key}") for key, values in starts.items()}
         first = f"Q | {mode}" if self.header else "Q"
         return {
             "kind": "divider", "slews": SLEWS, "loads": self.loads,
@@ -753,12 +778,25 @@ class Divider(Cell):
             "ffs": [{"variables": "IQ1,IQ1N", "clocked_on": "CK", "next_state": first},
                     {"variables": "IQ,IQN", "clocked_on": "CK", "next_state": f"!IQ & (!IQ1 | {mode})"}],
             "constrained_by": "CK",
+            "constraint_starts": starts,
             "leakage": results[("leakage", ())],
         }
 
 
+class HeaderDivider(Divider):
+    # the TSPC cell whose header cuts DFF1's first stage from VDD while MC = 1; the power-up state 00 and
+    # the state nets are those of its start configuration, and the gated nets start at 0 V in a second
+    # run of each constraint
+    mode_pin = "MC"
+    header = True
+    state_nets = {"q1b": lambda q1, q2: 1 - q1, "z2": lambda q1, q2: 1 - q2, "q": lambda q1, q2: q2}
+    output_store = "z2"
+    gated_nets = ("vv", "n1", "x1")
+    constraint_starts = (False, True)
+
+
 RECIPES = {"yadek_buf_4": Buffer, "yadek_dfftspc_1": TspcFlop, "yadek_dffetspc_1": TspcFlop,
-           "yadek_div23pt_1": Divider}
+           "yadek_div23pt_1": Divider, "yadek_div23hd_1": HeaderDivider}
 
 
 def interpolate(xs, ys, x):

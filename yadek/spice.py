@@ -6,7 +6,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from yadek.template import ROOT, kit_folder
+from yadek.template import kit_folder
 
 KIT = "ihp-sg13g2"
 RESULT = re.compile(r"^RESULT (\S+) (\S+)\s*$")
@@ -150,6 +150,3 @@ def worst(values, pick=max, where="figures"):
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise SimulationError(f"{where}: {value!r} is not a number")
     return pick(values)
-
-
-ROOT_BUILD = ROOT / "build"
