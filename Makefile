@@ -6,7 +6,7 @@ PYTHON ?= python3
 BUILD := build
 CELLS := yadek_dfftspc_1 yadek_dffetspc_1 yadek_buf_4 yadek_div23pt_1 yadek_div23hd_1 yadek_tap_1 yadek_fill_1
 FIGURES := $(filter-out doc/figures/yadek_fill_1.png,$(CELLS:%=doc/figures/%.png))
-CHARACTERISED := yadek_dfftspc_1 yadek_dffetspc_1 yadek_buf_4 yadek_div23pt_1
+CHARACTERISED := yadek_dfftspc_1 yadek_dffetspc_1 yadek_buf_4 yadek_div23pt_1 yadek_div23hd_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 GENERATOR := yadek/layout.py yadek/template.py yadek/views.py tech/yadek7t.toml
 CHARACTERISER := yadek/characterise.py yadek/spice.py
@@ -71,7 +71,7 @@ kit-findings:
 
 # the datasheet, from the characterisation and the benches of the last signoff run
 datasheet:
-	$(PYTHON) -m yadek.datasheet yadek_dfftspc_1 yadek_dffetspc_1 yadek_div23pt_1 yadek_buf_4
+	$(PYTHON) -m yadek.datasheet yadek_dfftspc_1 yadek_dffetspc_1 yadek_div23pt_1 yadek_div23hd_1 yadek_buf_4
 
 signoff: cells extract characterise
 	signoff run signoff/yadek.toml | tee $(BUILD)/signoff.txt

@@ -84,7 +84,7 @@ E-TSPC rising-edge D flip-flop, 15.52 um2.
      - energy per input cycle at 0.5 GHz (fJ)
    * - typ_1p20V_25C
      - 91.9
-     - 200.6
+     - 200.5
      - 7.60
      - 3.21
      - 113.3
@@ -138,6 +138,49 @@ E-TSPC divide-by-2/3 with a pMOS switch on DC, 25.40 um2.
      - 1.63 / 1.62
      - 90.4 / 102.7
 
+yadek_div23hd_1
+---------------
+
+TSPC divide-by-2/3 with a header on MC that stops DFF1 in divide-by-2, 31.05 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - meaning
+   * - Q
+     - output
+     - divided clock
+   * - CK
+     - input
+     - clock
+   * - MC
+     - input
+     - 1 divides by 2, 0 by 3
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CK to Q rise (ps)
+     - fall (ps)
+     - limit by 2 / by 3 (GHz)
+     - equation (1) by 2 / by 3 (GHz)
+     - energy per input cycle at 0.5 GHz, by 2 / by 3 (fJ)
+   * - typ_1p20V_25C
+     - 148.3
+     - 142.6
+     - 6.29 / 5.13
+     - 4.04 / 4.06
+     - 14.4 / 18.9
+   * - slow_1p08V_125C
+     - 230.9
+     - 221.7
+     - 3.81 / 3.11
+     - 2.50 / 2.51
+     - 11.5 / 15.2
+
 yadek_buf_4
 -----------
 
@@ -184,24 +227,132 @@ The pMOS switch on DC feeds node m2, which the clocked pMOS passes to A2, the fi
      - m2 lowest high (V)
    * - typ_1p20V_25C
      - by 2
-     - 0.001
-     - 1.196
-     - 1.132
+     - 0.002
+     - 1.194
+     - 1.131
    * - typ_1p20V_25C
      - by 3
-     - 0.002
+     - 0.003
      - 0.815
      - 1.156
    * - slow_1p08V_125C
      - by 2
-     - 0.024
-     - 1.108
-     - 0.998
+     - 0.026
+     - 1.106
+     - 0.997
    * - slow_1p08V_125C
      - by 3
      - 0.025
-     - 0.730
+     - 0.729
      - 1.026
+
+Mode timing of yadek_div23hd_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each setup and hold of MC is bisected from steady running with the virtual supply at VDD, and again from DFF1's gated nodes and the virtual supply at 0 V, as after a long divide-by-2. Each setup also runs with MC at its old level only from the middle of the CK low phase before the edge. Liberty takes the latest. Figures in ps, from the characterisation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - constraint
+     - steady
+     - gated nodes at 0 V
+     - old level briefly
+     - Liberty
+   * - typ_1p20V_25C
+     - setup of MC rising
+     - 11.7
+     - 11.7
+     - 11.7
+     - 11.7
+   * - typ_1p20V_25C
+     - setup of MC falling
+     - 118.4
+     - 118.4
+     - 123.8
+     - 123.8
+   * - typ_1p20V_25C
+     - hold of MC rising
+     - -10.2
+     - -10.2
+     - not run
+     - -10.2
+   * - typ_1p20V_25C
+     - hold of MC falling
+     - -111.3
+     - -111.3
+     - not run
+     - -111.3
+   * - slow_1p08V_125C
+     - setup of MC rising
+     - 14.5
+     - 14.5
+     - 14.5
+     - 14.5
+   * - slow_1p08V_125C
+     - setup of MC falling
+     - 173.0
+     - 173.0
+     - 178.5
+     - 178.5
+   * - slow_1p08V_125C
+     - hold of MC rising
+     - -10.2
+     - -10.2
+     - not run
+     - -10.2
+   * - slow_1p08V_125C
+     - hold of MC falling
+     - -163.3
+     - -163.3
+     - not run
+     - -163.3
+
+The ``mode_change`` bench drops MC at 8 phases of one CK period at 1 GHz, in states 10 and 11, from DFF1's gated nodes and the virtual supply at 0 V, and counts the runs in which Q leaves the model over the next three edges (where MC falls between the setup and hold of an edge, either level is taken as the model's). The recovery time runs from the fall of MC to the first edge of Q that the model gives after it. The header share is the charge through the header and the clamp over 32 input cycles at 2 GHz in divide-by-2, as a share of the cell's supply charge (``toggle_div23hd``). The ``clamp`` bench starts divide-by-2 with the virtual supply at VDD and gives the charge through the clamp over the 32 cycles after 8 of settling, and the virtual supply's voltage at the end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - mode-change runs off the model (of 16)
+     - longest recovery (ps)
+     - header share (%)
+     - clamp charge over 32 cycles (fC)
+     - virtual supply at the end (V)
+   * - typ_1p20V_25C
+     - 0
+     - 2188
+     - 0.08
+     - -0.2452
+     - 0.363
+   * - slow_1p08V_125C
+     - 0
+     - 2280
+     - 0.24
+     - -0.7463
+     - 0.333
+
+Energy of the two dividers
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``divider_energy`` bench runs both dividers in both modes in one transient at 2 GHz, each cell clocked through two yadek_buf_4 of its own from one ideal clock and its Q loaded by the CK pin of a yadek_dfftspc_1, and gives the supply energy of each cell per input cycle over 32 cycles after 8 of settling. No specification row reads it, so ``signoff run`` does not run it; the figures below come from ``signoff sim signoff/yadek.toml divider_energy``. For context only, the review paper (A Review on Various Techniques to Design 2/3 Prescaler, section II.D) gives its header design a 67 % saving in divide-by-2 over the TSPC design without the header (section II.C), at 0.18 um. The ratio below compares the header cell with the pass-transistor cell instead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - yadek_div23pt_1 by 2 / by 3 (fJ)
+     - yadek_div23hd_1 by 2 / by 3 (fJ)
+     - header cell over pass-transistor cell, by 2
+   * - typ_1p20V_25C
+     - 52.3 / 58.1
+     - 14.3 / 18.8
+     - 0.273
+   * - slow_1p08V_125C
+     - 28.6 / 30.7
+     - 11.3 / 15.0
+     - 0.395
 
 The kit's flip-flop
 -------------------

@@ -35,7 +35,7 @@ What is measured
    * - figure
      - method
    * - delay and transition tables
-     - 5 input transitions (0.01 to 0.16 ns) by 5 loads; one run a transition, with one copy of the cell for each load
+     - 5 input transitions (0.01 to 0.16 ns) by 5 loads; one run a transition, with one copy of the cell for each load, at a 2 ps largest step (the second-method test below holds the delay to a 0.1 ps run)
    * - internal energy
      - supply charge of each copy over the event's window, less the charge of a baseline and, where an output rises, its load's C V\ :sup:`2`. In the flip-flops' tables the baseline is a copy that gets the same clock with D held at the level the edge captures, so that it ends in the same state with no output event; the ratioed stages of yadek_dffetspc_1 draw a static current that changes across the edge, and a static current taken from one side of the edge would be wrong on the other. For input pins and the dividers the baseline is the settled static current at the end of the window times the window's length. The energy is given on the output pin's group for the clocked or input event, and on an input pin for an event that moves no output
    * - pin capacitance
@@ -43,7 +43,7 @@ What is measured
    * - leakage
      - DC operating point in each input state; a flip-flop state that the operating point does not hold is taken from a transient that captures Q and rests for 2 ns with CK and D at the state's levels
    * - setup and hold of D
-     - bisection on the data edge's time to CK, against a 10 % push-out of CK to Q from a run with D settled, with 50 ps edges on CK and D
+     - bisection on the data edge's time to CK, against a 10 % push-out of CK to Q from a run with D settled, with 50 ps edges on CK and D, at a 1 ps largest step
    * - minimum pulse width of CK
      - bisection on the width of the high and of the low phase at 50 ps edges, with capture of 0, 1 and 0 as the criterion; Liberty carries the passing end plus 12 %, because ``signoff run`` judges a pulse whose edges take part of its width with a waveform of its own
    * - maximum CK transition
@@ -51,7 +51,9 @@ What is measured
 
 The divide-by-2/3 cells have no reset, so every run sets the stored state by ``.ic`` on the nets that hold it while CK is low (C1 = !Q1, C2 = !Q2 and Q in yadek_div23pt_1, Q1B, Z2 and Q in yadek_div23hd_1). The tables start in state 10, the one state in which the mode pin decides the next one, and take each entry as the slower of the two modes.
 
-The setup and hold of the mode pin (DC or MC) are found by bisection on the time of its change against the rising edge of CK, with Q required to follow the model within 10 % of a rail after every edge, and, wherever the model keeps Q, never to move by half its swing. A push-out criterion has nothing to measure here, because a late mode change gives a wrong or missing edge. Each run starts in the power-up state 00 that the start nets of ``signoff/yadek.toml`` give, two lead-in edges take the cell to state 10, and Q is judged over those edges and the three after the change, with a 1 fF load. A hold violation shows as a runt pulse on Q, which a state set by ``.ic`` alone and a 6 fF load both hide: from such a start the DC hold of yadek_div23pt_1 rising came out at -10.2 ps at typ_1p20V_25C, where the cell fails at -4.9 ps after a clocked lead-in. Both ends of the bracket are tried first, and a bracket that holds no fail, or no pass, stops the characterisation (``tests/test_characterise.py`` holds such a bracket and checks the start, lead-in and load of every run). In yadek_div23hd_1 each setup and hold runs a second time with DFF1's gated nodes (VV, N1 and X1) at 0 V by ``.ic``, as after a long divide-by-2, and Liberty takes the later of the two.
+The setup and hold of the mode pin (DC or MC) are found by bisection on the time of its change against the rising edge of CK, with Q required to follow the model within 10 % of a rail after every edge, and, wherever the model keeps Q, never to move by half its swing. A push-out criterion has nothing to measure here, because a late mode change gives a wrong or missing edge. Each run starts in the power-up state 00 that the start nets of ``signoff/yadek.toml`` give, and two lead-in edges take the cell to state 10. The lead-in edges and the judged edge come at a 4 ns period, so that the stacks' inner nodes leak through a 2 ns CK low phase, and two more edges follow at 2 ns; Q is judged over all five, with a 1 fF load and a 2 ps largest step. A violation shows as a runt pulse on Q, which a state set by ``.ic`` alone and a 6 fF load both hide: from such a start the DC hold of yadek_div23pt_1 rising came out at -10.2 ps at typ_1p20V_25C, where the cell fails at -4.9 ps after a clocked lead-in.
+
+A setup is bisected from two starts and Liberty takes the later: with the mode pin at its old level through the lead-in (steady), and with the pin at its new level through the lead-in and at its old level only from the middle of the low phase before the judged edge (pulse). In the pulse start the first stage of DFF2 has had little time at the old level, and in yadek_div23hd_1 that made the setup of MC falling 5 ps longer at typ_1p20V_25C. In yadek_div23hd_1 every setup and hold also runs from DFF1's gated nodes (VV, N1 and X1) at 0 V by ``.ic``, as after a long divide-by-2, while the steady and pulse starts set VV to VDD; without either ``.ic`` the operating point with MC = 1 already drains VV to 0 V. Both ends of every bracket are tried first, and a bracket that holds no fail, or no pass, stops the characterisation (``tests/test_characterise.py`` holds such a bracket and checks the start, lead-in and load of each run).
 
 Their leakage is the DC operating point with CK and the mode pin held, from both stored states, reported for each state that the operating point holds with Q at a rail. Their Liberty has two ``ff`` groups: DFF1's ``next_state`` names the output pin (``"Q"``, and ``"Q | MC"`` in yadek_div23hd_1), because OpenSTA warns when a ``next_state`` names the variable of a later group, and DFF2's is ``"!IQ & (!IQ1 | DC)"`` (MC in yadek_div23hd_1).
 
@@ -60,7 +62,7 @@ The clock buffer's output transition into four flip-flop CK pins, at its slowest
 Results
 -------
 
-From ``make characterise`` on the commit that took the flip-flops' energy against a baseline copy and the mode pin's constraints after a clocked lead-in, with 6 workers on a machine that a layout run shared: 434 ngspice runs (yadek_dfftspc_1 and yadek_dffetspc_1 73 each, yadek_buf_4 7, yadek_div23pt_1 63 at typ_1p20V_25C and 65 at slow_1p08V_125C) in 13.4 minutes of wall time and 70.8 minutes of processor time, within the budget of 1,500 runs. The table below holds the first two cells; ``doc/cells.rst`` gives every cell. Delays are at the middle of the tables (0.04 ns input transition, 6 fF load for the flip-flop and 12 fF for the buffer).
+From ``make views`` on the commit that added yadek_div23hd_1, with 8 workers: 725 ngspice runs (yadek_dfftspc_1 and yadek_dffetspc_1 73 each, yadek_buf_4 7, yadek_div23pt_1 83 at typ_1p20V_25C and 85 at slow_1p08V_125C, yadek_div23hd_1 125 and 126) in 7.3 minutes of wall time and 53.1 minutes of processor time, within the budget of 1,500 runs. The table below holds the first two cells; ``doc/cells.rst`` gives every cell. Delays are at the middle of the tables (0.04 ns input transition, 6 fF load for the flip-flop and 12 fF for the buffer).
 
 .. list-table::
    :header-rows: 1
@@ -142,12 +144,14 @@ Checks of the characteriser
 
 * the flip-flop's CK to Q rise and fall at the middle of the typical table, against a deck driven by PULSE sources and measured by ``.measure`` at a 0.1 ps step (within 3 %; the two edges differ by 20 %, so a swapped edge shows);
 * the buffer's input capacitance, against the small-signal capacitance at 1 MHz averaged over 25 DC levels of A (within 15 %);
-* the toggle limit of the specification bench at typ_1p20V_25C, found at a 1 ps step, against runs at a 0.25 ps step 5 % below it (the flip-flop divides) and 5 % above it (it does not).
+* the toggle limit of the specification bench at typ_1p20V_25C, found at a 1 ps step, against runs at a 0.25 ps step 5 % below it (the flip-flop divides) and 5 % above it (it does not);
+* the E-TSPC flip-flop's energy of a Q rise plus a Q fall at 10 ps and 24 fF at slow_1p08V_125C, against a deck of PULSE sources with its own event and baseline copies at a 0.5 ps step (within 2 fJ or 10 %; the two events have opposite signs, so a swapped edge or a lost baseline shows): -11.09 fJ against the table's -11.09 fJ on the run that added the test;
+* the header divider's charge through the header (in divide-by-3) and through the clamp (while it drains the virtual supply after MC rises), measured by the benches' 0 V sources inside the cell, against a run in which the header and the clamp draw from supplies of their own (within 2 %).
 
 Specification benches
 ---------------------
 
-``python3 -m yadek.benches`` runs the benches that ``signoff run`` calls for the specification rows, with the corner's header and the cell's netlist from ``signoff`` and the clock buffer's netlist from ``signoff extract``.
+``python3 -m yadek.benches`` runs the benches that ``signoff run`` calls for the specification rows, with the corner's header and the cell's netlist from ``signoff`` and the clock buffer's netlist from ``signoff extract``. The toggle searches take a 1 ps largest step, but for the run at the bracket's low end, the longest of a search, which only has to pass and gives the delays of equation (1); it takes 2 ps. The benches that sample levels or integrate charge (``switched``, ``clamp``, ``mode_change``, ``divider_energy`` and the header share) take 2 ps, and ``startup``, which counts cycles, 4 ps.
 
 .. list-table::
    :header-rows: 1
@@ -159,8 +163,23 @@ Specification benches
      - yadek_dfftspc_1 with QN on D, Q loaded by the CK pin of a second one, CK from an ideal 20 ps clock through two yadek_buf_4; a run passes when, after 16 cycles of settling, each of 16 clock periods holds exactly one output crossing and the output reaches both rails within 10 %
      - ``fmax_ghz`` (bisection of 8 steps on a logarithmic scale between 0.5 and 16 GHz, 1 ps step), ``eq1_ghz`` (1 / (2 max(tpLH, tpHL)) from the 0.5 GHz run), ``tplh_ps``, ``tphl_ps``
    * - ``lowfreq``
-     - the same set-up at 20, 10, 5 and 2 MHz, 2 cycles of settling and 4 judged, 5 ns largest step
-     - ``fmin_mhz``, the lowest frequency of the list reached before the first failure (twice 20 MHz if 20 MHz fails)
+     - the same set-up at 20, 10, 5 and 2 MHz, 2 cycles of settling and 4 judged, 5 ns largest step, for both flip-flops and both dividers in both modes
+     - ``fmin_mhz``, the lowest frequency of the list reached before the first failure (twice 20 MHz if 20 MHz fails), over every cell and mode
+   * - ``toggle_div23pt``, ``toggle_div23hd``
+     - the divider in each mode, Q loaded by the CK pin of a yadek_dfftspc_1, CK as above; a run passes when every output period after 12 of settling is exactly 2 or 3 input cycles over 18 judged ones. For yadek_div23hd_1 a copy of the extracted netlist with 0 V sources in series with the header and the clamp runs 40 cycles of divide-by-2 at 2 GHz
+     - ``div2_ghz``, ``div3_ghz`` and their equation (1) figures; ``header_share_pct``, the charge through the header and the clamp over the last 32 cycles as a share of the cell's supply charge
+   * - ``startup``
+     - both dividers in both modes at 1 GHz, from 8 fixed random voltage states of every inner net (seed 20261220)
+     - ``worst_cycles``, the input cycles until the output divides right
+   * - ``clamp``
+     - yadek_div23hd_1 in divide-by-2 at 2 GHz from the virtual supply at VDD, as just after divide-by-3
+     - ``clamp_charge_fc``, the net charge through the clamp over 32 cycles after 8, and ``vv_end_v``, the virtual supply at the end
+   * - ``mode_change``
+     - 16 copies of yadek_div23hd_1 on one 1 GHz clock, each from DFF1's gated nodes and the virtual supply at 0 V; MC falls once in each copy, at one of 8 phases of the period after the first edge, in state 10 or 11
+     - ``worst_phase_errors``, the copies whose Q leaves the model over the three edges after the fall (an edge whose Liberty setup and hold the fall lies between may take either level), and ``recovery_ps``, the longest time from the fall to the first edge of Q that the model gives
+   * - ``divider_energy``
+     - both dividers in both modes on one 2 GHz clock in one transient
+     - the energy per input cycle of each (``pt_div2_fj`` and so on) and ``hd_to_pt_div2``
 
 From ``signoff run`` on the commit that added this page:
 

@@ -34,7 +34,7 @@ Design review of the first-release plan
      - The header divider in divide-by-2 cannot follow Q1+ = Q2.
      - high
      - The node that DFF2 reads is clamped to Q1 = 1; the model is Q1+ = Q2 | M.
-     - Pending (``review:4``): the header divider is not built yet.
+     - ``signoff run`` logic judges yadek_div23hd_1 against its model (Q1+ = Q | MC in Liberty and Verilog) through every input vector and state, both directions of MC included. The ``mode_change`` bench drops MC at 8 phases of one CK period in states 10 and 11 from DFF1's gated nodes at 0 V, and the row ``mode_change_errors`` holds the count of runs off the model at 0 at both corners. ``tests/test_header_benches.py`` checks the model's judgement on made-up waveforms, a count one short included.
    * - 5
      - The floating-node deck counted a gate of unknown level as conducting, so the removed-clamp fault could never fail.
      - high
@@ -79,7 +79,7 @@ Design review of the first-release plan
      - A late mode change gives a wrong or missing edge rather than a push-out.
      - high
      - Mode inputs are bisected on whether Q follows the model, after a bracket check.
-     - The setup and hold of DC are bisected on whether Q follows the model over two lead-in edges from power-up and the next three edges, at the lightest load (``yadek.characterise``, Divider), and ``signoff run`` arcs holds the cell to them. ``tests/test_characterise.py`` refuses a bracket that holds no fail and checks the start, lead-in and load of each run. MC's come with the header divider (``review:13``).
+     - The setup and hold of DC and MC are bisected on whether Q follows the model over two lead-in edges from power-up and the next three edges, at the lightest load (``yadek.characterise``, Divider and HeaderDivider), MC's also from DFF1's gated nodes at 0 V, and ``signoff run`` arcs holds both cells to them. ``tests/test_characterise.py`` refuses a bracket that holds no fail and checks the start, lead-in and load of each run.
 
 Second review of the plan
 -------------------------
@@ -97,7 +97,7 @@ These cases were found by reading the plan; none was simulated by the reviewer. 
    * - 1
      - In divide-by-2 the clamp holds DFF1's output node at VDD, and DFF1's output pMOS can conduct backwards from it into the virtual supply, so DFF1 keeps drawing charge that the header share does not count.
      - Holds for the plan. The header share must count the clamp's charge with the header's, and no conducting path may lead from the clamped node to the virtual supply while MC = 1.
-     - Pending (``review2:1``): the header divider is not built yet.
+     - The clamp holds X1, the first-stage output, whose only pull-up is the stage's pMOS stack from the virtual supply. The ``clamp`` bench gives the charge through the clamp over 32 cycles in divide-by-2 and the virtual supply's voltage at the end, both held by rows of ``signoff/yadek.toml`` at both corners; ``header_share_pct`` counts the clamp's charge with the header's. ``tests/simulation/test_second_method.py`` compares both charges with a run in which the header and the clamp draw from supplies of their own.
    * - 2
      - The 8/9 bisection only searches upwards from a passing point, so it can pass above a band of lower frequencies where the header divider miscounts.
      - Holds for the plan. After the bisection, the bench also runs both ratios at a fixed list of lower frequencies and reports the highest frequency up to which all pass.
@@ -109,7 +109,7 @@ These cases were found by reading the plan; none was simulated by the reviewer. 
    * - 4
      - No bench leaves divide-by-2 after DFF1 has fully discharged.
      - Holds for the plan. The 8/9 bench and the MC setup runs also start from MC = 1 with DFF1's gated nodes at 0 V and check the first count.
-     - Pending (``review2:4``).
+     - The MC setup and hold of yadek_div23hd_1 run twice, the second time from DFF1's gated nodes and the virtual supply at 0 V (``yadek.characterise``, HeaderDivider), and Liberty takes the later figure; the ``mode_change`` bench starts from the same nodes. The 8/9 bench's start runs are pending (``review2:4``) until the routed block exists.
    * - 5
      - The 8/9 rows can be met on extracted cells joined by ideal wires.
      - Holds for the plan. The div89 bench simulates the netlist extracted from the routed block's GDS, wiring included.
@@ -133,17 +133,17 @@ The template, the generator and the flip-flop had landed when the changed parts 
      - With the clamp on Q1b and DFF1's stages 2 and 3 gated, Y leaks to 0 in divide-by-2, and a fall of MC during CK high in state 10 lets the stage-3 pMOS raise Q1b, so the cell counts one cycle short.
      - high
      - The header feeds only DFF1's first stage and the clamp holds X at VSS; stage 2 stays precharged and stage 3 drives Q1b to 0 from VDD.
-     - Pending (``review:14``): the bench that drops MC at 8 phases of one CK period from gated nodes at 0 V, and the 8/9 bench raising MODE at each counter phase, come with the header divider and the block.
+     - The ``mode_change`` bench drops MC at 8 phases of one CK period at 1 GHz in states 10 and 11, from DFF1's gated nodes and the virtual supply at 0 V, at both corners; the row ``mode_change_errors`` holds its count of runs off the model at 0. The 8/9 bench raising MODE at each counter phase is pending (``review:14``) until the routed block exists.
    * - 15
      - With the clamp on Q1b, a rise of MC during CK high in state 01 drains the virtual supply through the stage-3 pMOS and the clamp once in every divide-by-9 period.
      - medium
      - The clamp on X meets no pull-up from VDD; its charge is counted in the header share.
-     - Pending (``review:15``): the clamp-charge bench and the header-share row come with the header divider.
+     - The clamp is on X1 and meets no pull-up from VDD. The ``clamp`` bench and the specification's header-share row (``toggle_div23hd.header_share_pct``, which counts the clamp's charge with the header's) judge it at both corners.
    * - 16
      - A GatPoly lane on pin track 1.05 next to a split nMOS gate with its Activ top at 0.79 ends 0.015 from the gate's end cap, and two lane contacts in one column leave 0.12 of GatPoly space.
      - medium
      - The gap rule is stated for each kind of column, and lane contacts in one column are offset in x.
-     - ``tests/test_template.py`` (each bound and 5 nm past it, at both lanes, and the contact offset in both lane orders); ``Cell.lane_problems`` refuses a lane that breaks the rule. The offset is 0.435 um, not the plan's 0.434, which leaves 179.9 nm on the 1 nm grid. DRC of the dividers is pending (``review:8``).
+     - ``tests/test_template.py`` (each bound and 5 nm past it, at both lanes, and the contact offset in both lane orders); ``Cell.lane_problems`` refuses a lane that breaks the rule. The offset is 0.435 um, not the plan's 0.434, which leaves 179.9 nm on the 1 nm grid. Both dividers pass the kit's DRC in ``signoff run``.
    * - 17
      - Holding MODE at 0 for 2 us before the 8/9 start runs costs thousands of input cycles each, so CI would reach about 83 minutes on two cores.
      - high

@@ -124,7 +124,7 @@ The clock buffer
 Divider floorplans
 ------------------
 
-Both divide-by-2/3 cells can be wired in Metal1 and GatPoly on the seven-track template, with no Metal2. Both floorplans pass the kit's DRC between tap cells, abutment, LVS against their draft schematics, extraction and the LEF check in ``signoff run``; on a lone cell the kit's deck reports only NW.c, LU.a and LU.b, as it does for the flip-flop, because no tap cell stands beside it. The draft schematics (``cells/NAME/NAME.spice``) hold the floorplans' device sizes and are finished when the cells are drawn in full.
+Both divide-by-2/3 cells can be wired in Metal1 and GatPoly on the seven-track template, with no Metal2. Both cells, drawn in full, pass the kit's DRC between tap cells, abutment, LVS against their schematics, extraction and the LEF check in ``signoff run``; on a lone cell the kit's deck reports only NW.c, LU.a and LU.b, as it does for the flip-flop, because no tap cell stands beside it.
 
 .. list-table::
    :header-rows: 1
@@ -141,11 +141,11 @@ Both divide-by-2/3 cells can be wired in Metal1 and GatPoly on the seven-track t
      - met; stretch missed
    * - yadek_div23hd_1
      - 26
-     - 26 sites, 12.48 um
-     - 44.70
-     - missed by two sites
+     - 22 sites, 10.56 um
+     - 37.86
+     - met; stretch missed
 
-The bounding-box areas are ``spec.area_CELL`` from ``signoff run`` on the commit that added this section; in these two floorplans Magic's pSD reaches 0.075 um past both side edges, so the box is 0.15 um wider than the cell (how far it reaches depends on how close a pMOS comes to the edge). yadek_div23pt_1 has since been drawn in full; ``doc/cells.rst`` gives the cell as it is now.
+The bounding-box areas are ``spec.area_CELL`` from ``signoff run``: yadek_div23pt_1's from the commit that added this section (20-site floorplan; the cell drawn in full has 18 sites, see ``doc/cells.rst``), yadek_div23hd_1's from a run on the cell drawn in full. Magic's pSD reaches past the side edges by an amount that depends on how close a pMOS comes to the edge, so the box is up to 0.15 um wider than the cell.
 
 .. list-table:: On-grid access points of the pins, from ``Cell.access_points``
    :header-rows: 1
@@ -158,37 +158,33 @@ The bounding-box areas are ``spec.area_CELL`` from ``signoff run`` on the commit
      - Q (0.24, 1.05) (0.72, 1.05); CK (2.64, 0.63) (2.64, 1.05); DC (8.88, 1.47) (8.88, 1.89)
    * - yadek_div23hd_1
      - Q, CK, MC
-     - Q (12.24, 1.47) (12.24, 1.89); CK (2.64, 1.05) (3.12, 1.05); MC (0.24, 1.47) (0.72, 1.47)
+     - Q (0.24, 1.05) (0.24, 1.47) (0.24, 1.89); CK (4.56, 1.47) (5.04, 1.47); MC (4.56, 1.05) (5.04, 1.05)
 
 yadek_div23pt_1
 ~~~~~~~~~~~~~~~
 
 .. figure:: figures/yadek_div23pt_1.png
 
-   yadek_div23pt_1 floorplan, 20 sites. Made by ``make figures``.
+   yadek_div23pt_1 drawn in full, 18 sites. Made by ``make figures``.
 
 From left to right the cell holds the output inverter and DFF1's first stage, DFF1's stages 2 and 3, DFF2's stages 3 and 2, and DFF2's first stage at the right edge, because no lane can pass its three joined gate columns (C1, DC and C2). Every crossing of the gap is a lane on 1.05 or 1.47. Two nets, C1 and C2, must cross the whole of DFF2, where the B2 strap and the clock columns leave room for one lane only, so both run in GatPoly above the pMOS strips (y = 2.71 to 2.85), and every pMOS they pass keeps its Activ top at 2.35. The four clocked nMOS gates are tied by GatPoly under the nMOS strips (y = 0.09 to 0.22), beneath the VSS rail, and node m2 is linked in Metal1 above the pMOS strip. A version without GatPoly outside the gap loses C1 and C2; with a third lane on an eight-track template the cell would still be about 20 sites wide.
 
-The draft schematic keeps an nMOS on DC in the pull-down of DFF2's first stage beside the pMOS switch, because with the switch alone the three-pMOS branch lost its ratioed fight with the pull-down nMOS and the cell divided by 2 in both modes in a schematic run. In a later schematic run with 5 fF on Q, the draft miscounted in divide-by-2 at 1 GHz at typ_1p20V_25C: while CK is high, C2 falls, MP5 turns on and node m2, charged during CK low, shares its charge onto A2. Moving the clocked pMOS next to A2 removes that path; it is done when the cell is drawn in full and is listed in ``signoff/pending`` until then.
+The schematic keeps an nMOS on DC in the pull-down of DFF2's first stage beside the pMOS switch, because with the switch alone the three-pMOS branch lost its ratioed fight with the pull-down nMOS and the cell divided by 2 in both modes in a schematic run. In a schematic run with 5 fF on Q, the 20-site floorplan's order miscounted in divide-by-2 at 1 GHz at typ_1p20V_25C: while CK is high, C2 falls, MP5 turns on and node m2, charged during CK low, shares its charge onto A2. The cell as drawn has the clocked pMOS next to A2, which removes that path.
 
 yadek_div23hd_1
 ~~~~~~~~~~~~~~~
 
 .. figure:: figures/yadek_div23hd_1.png
 
-   yadek_div23hd_1 floorplan, 26 sites. Made by ``make figures``.
+   yadek_div23hd_1 drawn in full, 22 sites (10.56 x 2.94 um, 37.86 um2 on the bounding box as ``spec.area_yadek_div23hd_1`` measures it). Made by ``make figures``.
 
-Lanes alone cannot wire this cell. Over all 5,040 orders of its seven stages, at least one stage's Metal1 output strap must be passed by three nets, and the gap holds two lanes; in the natural order CK, MC and Q must pass the Y1 and Q1B straps. The net left over is Q, the feedback from the output inverter to DFF1's first stage. The floorplan therefore takes every inner output (X1, Y1, Q1B, X2, Y2, Z2) across the gap as a GatPoly jumper beside the strip ends, with gate contacts at y = 0.55 and 2.33, so that no Metal1 strap crosses the gap. Three Metal1 rows then run the length of the cell (CK at 1.05, raised to 1.10 over DFF2's first stage; MC and Z2 at 1.44; Q at 1.78), and the upper lane carries each stage's output to the next stage's gates. Each jumper costs about 0.44 um, 3.6 um in all. The header (MH) and the clamp (MC) share a joined gate column on MC at the left edge, beside DFF1's first stage. The Q row needs pMOS contact columns of one cut, so the draft's 0.80 um pMOS were reduced to 0.62 um (0.60 um in DFF2's first stage); the resized draft still divides by 2 and by 3 at 1 GHz at both corners in a schematic run.
-
-The cell misses the area row by two sites. On an eight-track template (3.36 um) a third lane lets every output strap stay in Metal1, and the cell would be about 22 sites wide (an estimate, not drawn); 22 sites on 3.98 um of bounding box is 42.6 um2, so eight tracks alone would not meet the area row either.
+Lanes alone cannot wire this cell. Over all 5,040 orders of its seven stages, at least one stage's Metal1 output strap must be passed by three nets, and the gap holds two lanes. The 26-site floorplan therefore took every inner output across the gap as a GatPoly jumper beside the strip ends, at about 0.44 um each. The cell as drawn takes two long nets out of the gap instead. Z2 runs in GatPoly above the pMOS strips (y = 2.71 to 2.85) from a riser at the right edge to both Z2 columns, so every pMOS ends at 2.35; this lets the output inverter stand at the left edge beside DFF1's first stage, where Q has a short way to go. MC runs in GatPoly under the nMOS strips (y = 0.09 to 0.22) from the clamp to a riser between the two flip-flops, so every nMOS that it passes starts at 0.58 um or higher, and DFF1's stage 2 and 3 nMOS are 0.38 um wide (a schematic run with 0.33 um divided as fast as the floorplan's 0.52 um). One jumper is left. The CK and MC pins stand between the flip-flops. The header (MH) and the clamp share DFF1's first stage with the data devices, and X1's only pull-up is the first stage's pMOS stack from the virtual supply.
 
 What remains
 ~~~~~~~~~~~~
 
-* yadek_div23hd_1 must lose two sites to meet the area row (``yadek:spec:area_yadek_div23hd_1``).
-* yadek_div23pt_1's first stage of DFF2 is reordered against charge sharing (``plan:div23pt_charge_sharing``).
-* The jumpers, and the GatPoly wires above and below the strips, are judged by the kit's DRC only: ``Cell.lane_problems`` knows the two lanes, the strips' gates and joined columns, not GatPoly drawn with ``Cell.gatpoly``.
-* Both schematics are drafts, with no Liberty, Verilog timing or benches yet.
+* Both dividers miss the area row's stretch figure (31.6 um2).
+* The jumper, and the GatPoly wires above and below the strips, are judged by the kit's DRC only: ``Cell.lane_problems`` knows the two lanes, the strips' gates and joined columns, not GatPoly drawn with ``Cell.gatpoly``.
 
 Magic and the mask hints
 ------------------------

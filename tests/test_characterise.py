@@ -366,11 +366,11 @@ def test_mode_pin_bracket_that_holds_no_fail_is_refused(monkeypatch, kind):
 
 def test_mode_pin_constraint_from_a_made_up_edge(monkeypatch):
     # a cell that follows the model whenever the mode pin moves 30 ps or more before the judged edge,
-    # the third, after two lead-in edges from the power-up state
+    # the third, after two lead-in edges at the longer period from the power-up state
     from yadek.characterise import NS, Divider, full_swing
 
     cell = Divider("yadek_div23pt_1", "typ_1p20V_25C")
-    edge = cell.starts(5)[2] + full_swing(cell.clock_slew) / 2
+    edge = 0.5 * cell.period + 2 * cell.lead_period + full_swing(cell.clock_slew) / 2
 
     def follows(clock, mode_start, mode_edges, modes, samples, tag, **kwargs):
         moved = mode_edges[0][0] + full_swing(cell.mode_slew) / 2
@@ -396,3 +396,24 @@ def test_mode_pin_constraint_runs_from_power_up_at_the_lightest_load(monkeypatch
     cell.constraint(kind, "rise")
     assert {entry[:3] for entry in [(s[0], s[1], tuple(s[2])) for s in seen]} == {(cell.loads[0], (0, 0), tuple(modes))}
     assert all(s[3] == 10 and s[4] == 5 for s in seen)
+
+
+def test_setup_with_the_old_level_held_briefly(monkeypatch):
+    # the pulse start: the mode pin sits at its new level through the lead-in, returns to its old level in
+    # the middle of the low phase before the judged edge, and takes its new level again t before it
+    from yadek.characterise import NS, Divider, full_swing
+
+    cell = Divider("yadek_div23pt_1", "typ_1p20V_25C")
+    edge = 0.5 * cell.period + 2 * cell.lead_period + full_swing(cell.clock_slew) / 2
+    seen = []
+
+    def follows(clock, mode_start, mode_edges, modes, samples, tag, **kwargs):
+        seen.append((mode_start, [t + full_swing(cell.mode_slew) / 2 for t, _ in mode_edges], list(modes)))
+        return edge - seen[-1][1][-1] >= 0.030 * NS
+
+    monkeypatch.setattr(cell, "follows", follows)
+    assert cell.constraint("setup", "fall", "pulse") == pytest.approx(0.030, abs=0.003)
+    for mode_start, crossings_, modes in seen:
+        assert mode_start == 0 and modes == [0] * 5
+        assert crossings_[0] == pytest.approx(edge - cell.lead_period / 4)
+    assert cell.starts_of("setup") == ("steady", "pulse") and cell.starts_of("hold") == ("steady",)

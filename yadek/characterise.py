@@ -88,6 +88,10 @@ class Cell:
         return spice.run(self.folder(task), deck, results, where)
 
 
+# the tables take a coarser largest step than the searches; a delay against a 0.1 ps run stays within 3 %
+TABLE_STEP = 2e-12
+
+
 def tran(stop, step=0.5e-12):
     return f"tran {step:.3e} {stop:.6e}"
 
@@ -147,7 +151,7 @@ class Buffer(Cell):
         rise_at, fall_at, stop = 0.2 * NS, 1.2 * NS, 2.2 * NS
         vdd = self.vdd
         body = waveform("A", "a", 0, [(rise_at, slew), (fall_at, slew)], vdd)
-        commands = [tran(stop)]
+        commands = [tran(stop, TABLE_STEP)]
         results = []
         for j, load in enumerate(self.loads):
             body += f"VDD{j} vdd{j} 0 {{vdd}}\n" + self.instance(j, f"x{j}", "a") + f"C{j} x{j} 0 {load}p\n"
@@ -222,9 +226,10 @@ class TspcFlop(Cell):
     window_range = (0.4, -0.3)
     pulse_range = (0.3, 0.005)
     pulse_slew = 0.05
-    # constraints and pulse widths are taken with 50 ps edges on CK and D
+    # constraints and pulse widths are taken with 50 ps edges on CK and D, at a 1 ps largest step
     data_slew = 0.05
     clock_slew = 0.05
+    search_step = 1e-12
 
     def jobs(self):
         job = lambda task, *args: Job(self.name, self.corner.name, task, args)
@@ -260,19 +265,17 @@ class TspcFlop(Cell):
         starts, data = self.sequence(slew)
         body = self.clock("ck", starts, slew) + waveform("D", "d", 0, data, vdd)
         stop = starts[-1] + self.period
-        commands = [tran(stop)]
+        commands = [tran(stop, TABLE_STEP)]
         results = []
         half = self.period / 2
-        # beside each loaded cell, two with D held high and low: each keeps the state that one capturing
-        # edge leaves, so the same clock with no output event gives the baseline of that edge
+        # two more copies with D held high and low: each keeps the state that one capturing edge leaves,
+        # so the same clock with no output event gives the baseline of that edge, whatever the load
         body += "VDHIGH dhigh 0 {vdd}\nVDLOW dlow 0 0\n"
         baselines = {2: ("high", "dhigh"), 3: ("low", "dlow")}
+        for level, node in baselines.values():
+            body += self.instance(level, f"q{level}", f"qn{level}", "ck", node)
         for j, load in enumerate(self.loads):
             body += self.instance(j, f"q{j}", f"qn{j}", "ck", "d") + f"CQ{j} q{j} 0 {load}p\nCQN{j} qn{j} 0 {load}p\n"
-            for level, node in baselines.values():
-                copy = f"{j}{level}"
-                body += self.instance(copy, f"q{copy}", f"qn{copy}", "ck", node)
-                body += f"CQ{copy} q{copy} 0 {load}p\nCQN{copy} qn{copy} 0 {load}p\n"
             for out, first, second in ((f"q{j}", "rise", "fall"), (f"qn{j}", "fall", "rise")):
                 for edge_number, direction in ((2, first), (3, second)):
                     tag = f"{out}_{direction}"
@@ -285,11 +288,14 @@ class TspcFlop(Cell):
                         f"targ v({out}) val={high} {direction}=1 td={after}",
                     ]
                     results += [f"d_{tag}", f"t_{tag}"]
-            for edge_number, (level, _) in baselines.items():
+            for edge_number in baselines:
                 t = starts[edge_number - 1]
-                for name, supply in ((f"q{edge_number}_{j}", f"vdd{j}"), (f"b{edge_number}_{j}", f"vdd{j}{level}")):
-                    commands.append(f"meas tran {name} integ i({supply}) from={t} to={t + half}")
-                    results.append(name)
+                commands.append(f"meas tran q{edge_number}_{j} integ i(vdd{j}) from={t} to={t + half}")
+                results.append(f"q{edge_number}_{j}")
+        for edge_number, (level, _) in baselines.items():
+            t = starts[edge_number - 1]
+            commands.append(f"meas tran b{edge_number} integ i(vdd{level}) from={t} to={t + half}")
+            results.append(f"b{edge_number}")
         values = self.simulate(f"table_{index}", body, commands, results)
         rows = {}
         for j, load in enumerate(self.loads):
@@ -299,8 +305,8 @@ class TspcFlop(Cell):
                     rows.setdefault(f"{out}_transition_{direction}", []).append(values[f"t_{out}{j}_{direction}"] / NS)
             # the event's charge beyond that of the same edge with no output event; the Q-rise event charges
             # the Q load, and the Q-fall event the QN load
-            rise_charge = -values[f"q2_{j}"] + values[f"b2_{j}"]
-            fall_charge = -values[f"q3_{j}"] + values[f"b3_{j}"]
+            rise_charge = -values[f"q2_{j}"] + values["b2"]
+            fall_charge = -values[f"q3_{j}"] + values["b3"]
             rows.setdefault("q_energy_rise", []).append((rise_charge * vdd - load * PF * vdd ** 2) / PF)
             rows.setdefault("q_energy_fall", []).append((fall_charge * vdd - load * PF * vdd ** 2) / PF)
         return rows
@@ -333,7 +339,7 @@ class TspcFlop(Cell):
         # the samples follow the fall of CK, where a slow edge lets a precharging node upset the output
         samples = [t + period / 2 + swing + 0.3 * NS for t in starts[1:]]
         # only levels are read, so long runs with slow edges take a coarser step
-        commands = [tran(stop, max(0.5e-12, swing / 200))]
+        commands = [tran(stop, max(self.search_step, swing / 200))]
         for k, t in enumerate(samples):
             commands += [f"meas tran q{k} find v(q) at={t}", f"meas tran qn{k} find v(qn) at={t}"]
         values = self.simulate(tag, body, commands, ["q0", "qn0", "q1", "qn1"])
@@ -359,7 +365,7 @@ class TspcFlop(Cell):
         body = clock + self.data_source(start_q, data_edges)
         body += self.instance(0, "q", "qn", "ck", "d") + f"CQ q 0 {self.loads[2]}p\nCQN qn 0 {self.loads[2]}p\n"
         stop = t_edge + self.period
-        commands = [tran(stop), "set wr_singlescale", "wrdata wave.txt v(ck) v(q)"]
+        commands = [tran(stop, self.search_step), "set wr_singlescale", "wrdata wave.txt v(ck) v(q)"]
         self.simulate(tag, body, commands, [])
         times, clock, output = read_columns(self.folder(tag) / "wave.txt", 2)
         margin = LEVEL * vdd
@@ -531,6 +537,8 @@ class Divider(Cell):
     loads = [0.001, 0.003, 0.006, 0.012, 0.024]
     period = 2 * NS
     table_period = 2 * NS
+    lead_period = 4 * NS
+    constraint_step = 2e-12
     mode_pin = "DC"
     header = False
     state_nets = {"c1": lambda q1, q2: 1 - q1, "c2": lambda q1, q2: 1 - q2, "q": lambda q1, q2: q2}
@@ -546,14 +554,15 @@ class Divider(Cell):
     # the net that holds !Q2 while CK is low, and the nets that a header leaves to leakage
     output_store = "c2"
     gated_nets = ()
-    constraint_starts = (False,)
+    constraint_starts = ("steady",)
+    supply_nets = ()
 
     def jobs(self):
         job = lambda task, *args: Job(self.name, self.corner.name, task, args)
         jobs = [job("table", i) for i in range(len(SLEWS))]
         jobs += [job("max_transition"), job("capacitance"), job("leakage")]
-        jobs += [job("constraint", kind, data, gated) for kind in ("setup", "hold") for data in ("rise", "fall")
-                 for gated in self.constraint_starts]
+        jobs += [job("constraint", kind, data, start) for kind in ("setup", "hold") for data in ("rise", "fall")
+                 for start in self.starts_of(kind)]
         return jobs
 
     def instance(self, index, q, ck, mode, state=None, gated=False):
@@ -564,6 +573,8 @@ class Divider(Cell):
             levels = " ".join(f"v({nodes[net]})={rule(*state) * self.vdd:g}" for net, rule in self.state_nets.items())
             if gated:
                 levels += "".join(f" v(x{index}.{net})=0" for net in self.gated_nets)
+            else:
+                levels += "".join(f" v(x{index}.{net})={self.vdd:g}" for net in self.supply_nets)
             lines += f".ic {levels}\n"
         return lines
 
@@ -612,7 +623,7 @@ class Divider(Cell):
         for t in starts:
             edges += [(t, slew), (t + period / 2, slew)]
         body = waveform("CK", "ck", 0, edges, vdd)
-        commands = [tran(starts[-1] + period)]
+        commands = [tran(starts[-1] + period, TABLE_STEP)]
         results = []
         half = period / 2
         for mode in (0, 1):
@@ -653,7 +664,11 @@ class Divider(Cell):
                 rows[key].append(worst(figures, where=f"{self.name} {key}"))
         return rows
 
-    def constraint(self, kind, data, gated=False):
+    def starts_of(self, kind):
+        # every setup also runs with the old level held only briefly before the judged edge
+        return self.constraint_starts + (("pulse",) if kind == "setup" else ())
+
+    def constraint(self, kind, data, start="steady"):
         # setup: the mode pin reaches its new level t before the judged edge; hold: it leaves its old level
         # t after it. The cell powers up in 00 and two lead-in edges take it to 10, where the mode decides
         # the next state; Q is judged over those edges and three more against the model, at the lightest
@@ -661,16 +676,30 @@ class Divider(Cell):
         # violation after the clocked lead-in gives.
         vdd = self.vdd
         lead = 2
-        starts = self.starts(lead + 3)
+        # the lead-in edges and the judged one come at the longer period, whose CK phases leave the
+        # stacks' inner nodes longer to leak, and the two edges after it at the shorter one
+        periods = [self.lead_period] * (lead + 1) + [self.period] * 2
+        starts = [0.5 * self.period + sum(periods[:k]) for k in range(len(periods))]
         clock = []
-        for t in starts:
-            clock += [(t, self.clock_slew), (t + self.period / 2, self.clock_slew)]
+        for t, period in zip(starts, periods):
+            clock += [(t, self.clock_slew), (t + period / 2, self.clock_slew)]
         edge = starts[lead] + full_swing(self.clock_slew) / 2
-        samples = [t + 0.45 * self.period for t in starts]
+        samples = [t + 0.45 * period for t, period in zip(starts, periods)]
         half_mode = full_swing(self.mode_slew) / 2
         before, after = (0, 1) if data == "rise" else (1, 0)
         counter = iter(range(100))
-        if kind == "setup":
+        lead_level = before
+        gated = start == "gated"
+        if start == "pulse":
+            # the mode pin holds its new level through the lead-in and its old one only from the middle of
+            # the low phase before the judged edge, so the stage it feeds has little time to settle there
+            lead_level = after
+            modes = [after] * (lead + 3)
+            returned = edge - self.lead_period / 4
+
+            def move(t):
+                return [(returned - half_mode, self.mode_slew), (edge - t * NS - half_mode, self.mode_slew)]
+        elif kind == "setup":
             modes = [before] * lead + [after] * 3
 
             def move(t):
@@ -682,9 +711,9 @@ class Divider(Cell):
                 return [(edge + t * NS - half_mode, self.mode_slew)]
 
         def passes(t):
-            tag = f"{kind}_{data}{'_gated' if gated else ''}_{next(counter)}"
-            return self.follows(clock, before, move(t), modes, samples, tag, load=self.loads[0],
-                                start=self.power_up, gated=gated)
+            tag = f"{kind}_{data}_{start}_{next(counter)}"
+            return self.follows(clock, lead_level, move(t), modes, samples, tag, load=self.loads[0],
+                                step=self.constraint_step, start=self.power_up, gated=gated)
 
         good, bad = self.window_range
         return bisect(passes, good, bad, STEPS, where=f"{self.name} {kind} of the mode pin {data}")
@@ -764,9 +793,8 @@ class Divider(Cell):
                "transition_rise": rows["transition_rise"], "transition_fall": rows["transition_fall"],
                "energy_rise": rows["energy_rise"], "energy_fall": rows["energy_fall"]}
         mode = self.mode_pin
-        # each constraint is the later of its starts, steady running and, in the header cell, gated nodes at 0 V
-        starts = {f"{kind}_{data}": {("gated" if gated else "running"): results[("constraint", (kind, data, gated))]
-                                     for gated in self.constraint_starts}
+        # each constraint is the latest of its starts
+        starts = {f"{kind}_{data}": {start: results[("constraint", (kind, data, start))] for start in self.starts_of(kind)}
                   for kind in ("setup", "hold") for data in ("rise", "fall")}
         constraints = {key: worst(list(values.values()), where=f"{self.name} {key}") for key, values in starts.items()}
         first = f"Q | {mode}" if self.header else "Q"
@@ -784,15 +812,17 @@ class Divider(Cell):
 
 
 class HeaderDivider(Divider):
-    # the TSPC cell whose header cuts DFF1's first stage from VDD while MC = 1; the power-up state 00 and
-    # the state nets are those of its start configuration, and the gated nets start at 0 V in a second
-    # run of each constraint
+    # the TSPC cell whose header cuts DFF1's first stage from VDD while MC = 1. Each constraint runs from
+    # the virtual supply at VDD, as just after divide-by-3, and again from the gated nets at 0 V, as after
+    # a long divide-by-2; without either .ic the operating point with MC = 1 already drains the virtual
+    # supply to 0 V
     mode_pin = "MC"
     header = True
     state_nets = {"q1b": lambda q1, q2: 1 - q1, "z2": lambda q1, q2: 1 - q2, "q": lambda q1, q2: q2}
     output_store = "z2"
     gated_nets = ("vv", "n1", "x1")
-    constraint_starts = (False, True)
+    supply_nets = ("vv",)
+    constraint_starts = ("steady", "gated")
 
 
 RECIPES = {"yadek_buf_4": Buffer, "yadek_dfftspc_1": TspcFlop, "yadek_dffetspc_1": TspcFlop,

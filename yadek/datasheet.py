@@ -4,6 +4,7 @@ import os
 import sys
 from pathlib import Path
 
+from yadek.characterise import interpolate
 from yadek.liberty import LibertyError, parse
 from yadek.template import ROOT
 
@@ -23,6 +24,10 @@ CELLS = {
                                   ("DC", "input", "1 divides by 2, 0 by 3")],
                         "function": "E-TSPC divide-by-2/3 with a pMOS switch on DC", "bench": "toggle_div23pt",
                         "kind": "divider"},
+    "yadek_div23hd_1": {"ports": [("Q", "output", "divided clock"), ("CK", "input", "clock"),
+                                  ("MC", "input", "1 divides by 2, 0 by 3")],
+                        "function": "TSPC divide-by-2/3 with a header on MC that stops DFF1 in divide-by-2",
+                        "bench": "toggle_div23hd", "kind": "divider"},
     "yadek_buf_4": {"ports": [("X", "output", "X = A"), ("A", "input", "")],
                     "function": "clock buffer", "kind": "buffer"},
 }
@@ -30,13 +35,6 @@ CELLS = {
 
 class DatasheetError(Exception):
     pass
-
-
-def interpolate(xs, ys, x):
-    k = 1
-    while k < len(xs) - 1 and x > xs[k]:
-        k += 1
-    return ys[k - 1] + (ys[k] - ys[k - 1]) * (x - xs[k - 1]) / (xs[k] - xs[k - 1])
 
 
 def at_point(slews, loads, table, point=POINT):
@@ -154,6 +152,8 @@ def document(results, areas, names):
                   "60 % of VDD or above, in both modes at both corners. m2 is driven only upwards, so its low is "
                   "left floating and is not judged.", ""]
         lines += table(["corner", "mode", "A2 highest low (V)", "A2 lowest high (V)", "m2 lowest high (V)"], rows)
+    if "yadek_div23hd_1" in names:
+        lines += header_cell(results)
     kit_rows = []
     for corner in CORNERS:
         area, figures = kit_delays(corner)
@@ -163,6 +163,63 @@ def document(results, areas, names):
               "sg13g2_dfrbp_1 (a static flip-flop with reset), from the kit's Liberty at the same point:", ""]
     lines += table(["corner", "CLK to Q rise (ps)", "fall (ps)", "area (um2)"], kit_rows)
     return "\n".join(lines).rstrip() + "\n"
+
+
+def header_cell(results):
+    # mode timing, header and clamp charge, and the energy of both dividers
+    rows = []
+    for corner in CORNERS:
+        data = results.get(f"yadek_div23hd_1/{corner}")
+        if data is None:
+            raise DatasheetError(f"the characterisation results hold no yadek_div23hd_1 at {corner}")
+        starts = data["constraint_starts"]
+        for key in ("setup_rise", "setup_fall", "hold_rise", "hold_fall"):
+            kind, direction = key.split("_")
+            figures = [f"{starts[key][start] * 1000:.1f}" if start in starts[key] else "not run"
+                       for start in ("steady", "gated", "pulse")]
+            rows.append([corner, f"{kind} of MC {'rising' if direction == 'rise' else 'falling'}", *figures,
+                         f"{data['inputs']['MC'][key] * 1000:.1f}"])
+    lines = ["Mode timing of yadek_div23hd_1", "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~", "",
+             "Each setup and hold of MC is bisected from steady running with the virtual supply at VDD, and "
+             "again from DFF1's gated nodes and the virtual supply at 0 V, as after a long divide-by-2. Each setup "
+             "also runs with MC at its old level only from the middle of the CK low phase before the edge. "
+             "Liberty takes the latest. Figures in ps, from the characterisation.", ""]
+    lines += table(["corner", "constraint", "steady", "gated nodes at 0 V", "old level briefly", "Liberty"], rows)
+    rows = []
+    for corner in CORNERS:
+        change = bench_figures("mode_change", corner)
+        toggle = bench_figures("toggle_div23hd", corner)
+        clamp = bench_figures("clamp", corner)
+        rows.append([corner, f"{change['worst_phase_errors']:.0f}", f"{change['recovery_ps']:.0f}",
+                     f"{toggle['header_share_pct']:.2f}", f"{clamp['clamp_charge_fc']:.4f}",
+                     f"{clamp['vv_end_v']:.3f}"])
+    lines += ["The ``mode_change`` bench drops MC at 8 phases of one CK period at 1 GHz, in states 10 and 11, from "
+              "DFF1's gated nodes and the virtual supply at 0 V, and counts the runs in which Q leaves the model "
+              "over the next three edges (where MC falls between the setup and hold of an edge, either level is "
+              "taken as the model's). The recovery time runs from the fall of MC to the first edge of Q that the "
+              "model gives after it. The header share is the charge through the header and the clamp over 32 input "
+              "cycles at 2 GHz in divide-by-2, as a share of the cell's supply charge (``toggle_div23hd``). The "
+              "``clamp`` bench starts divide-by-2 with the virtual supply at VDD and gives the charge through the "
+              "clamp over the 32 cycles after 8 of settling, and the virtual supply's voltage at the end.", ""]
+    lines += table(["corner", "mode-change runs off the model (of 16)", "longest recovery (ps)",
+                    "header share (%)", "clamp charge over 32 cycles (fC)", "virtual supply at the end (V)"], rows)
+    rows = []
+    for corner in CORNERS:
+        energy = bench_figures("divider_energy", corner)
+        rows.append([corner, f"{energy['pt_div2_fj']:.1f} / {energy['pt_div3_fj']:.1f}",
+                     f"{energy['hd_div2_fj']:.1f} / {energy['hd_div3_fj']:.1f}", f"{energy['hd_to_pt_div2']:.3f}"])
+    lines += ["Energy of the two dividers", "~~~~~~~~~~~~~~~~~~~~~~~~~~", "",
+              "The ``divider_energy`` bench runs both dividers in both modes in one transient at 2 GHz, each cell "
+              "clocked through two yadek_buf_4 of its own from one ideal clock and its Q loaded by the CK pin of a "
+              "yadek_dfftspc_1, and gives the supply energy of each cell per input cycle over 32 cycles after 8 of "
+              "settling. No specification row reads it, so ``signoff run`` does not run it; the figures below come "
+              "from ``signoff sim signoff/yadek.toml divider_energy``. For context only, the review paper (A Review on Various Techniques to "
+              "Design 2/3 Prescaler, section II.D) gives its header design a 67 % saving in divide-by-2 over the "
+              "TSPC design without the header (section II.C), at 0.18 um. The ratio below compares the header cell "
+              "with the pass-transistor cell instead.", ""]
+    lines += table(["corner", "yadek_div23pt_1 by 2 / by 3 (fJ)", "yadek_div23hd_1 by 2 / by 3 (fJ)",
+                    "header cell over pass-transistor cell, by 2"], rows)
+    return lines
 
 
 def main(argv=None):

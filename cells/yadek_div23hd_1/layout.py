@@ -1,66 +1,76 @@
 from yadek.layout import gate
 from yadek.template import Template, um
 
-SITES = 26
+SITES = 22
 PORTS = "Q CK MC VDD VSS"
 
+# MC runs in GatPoly under the nMOS strips from the clamp to a riser beside DFF1, so every nMOS that it
+# passes starts 0.58 um up or higher; in a schematic run DFF1 with 0.33 um in stages 2 and 3 divided as
+# fast as with the draft's 0.52 um
 WIDTH = {
-    "MH": 0.62, "MP1": 0.62, "MP2": 0.62, "MN1": 0.30, "MC": 0.30,
-    "MP3": 0.62, "MN2": 0.52, "MN3": 0.52,
-    "MP4": 0.62, "MN5": 0.50, "MN4": 0.50,
+    "MN13": 0.52, "MP11": 0.62,
+    "MH": 0.60, "MP1": 0.60, "MP2": 0.60, "MC": 0.30, "MN1": 0.30,
+    "MP3": 0.60, "MN2": 0.38, "MN3": 0.38, "MP4": 0.60, "MN4": 0.38, "MN5": 0.38,
     "MP5": 0.60, "MP6": 0.60, "MP7": 0.60, "MP8": 0.60, "MN6": 0.52, "MN7": 0.52, "MN8": 0.52,
-    "MP9": 0.62, "MN9": 0.52, "MN10": 0.52,
-    "MP10": 0.62, "MN11": 0.50, "MN12": 0.50,
-    "MP11": 0.62, "MN13": 0.52,
+    "MP9": 0.62, "MN9": 0.52, "MN10": 0.52, "MP10": 0.62, "MN11": 0.50, "MN12": 0.50,
 }
 
+# Z2 runs in GatPoly above the pMOS strips from the riser at the right edge to both Z2 columns, so every
+# pMOS ends at 2.35 and its gate keeps Gat_b from the wire
+PMOS_TOP = 2.35
+TOP_WIRE = (2.71, 2.85)
+BOTTOM_WIRE = (0.09, 0.22)
+INPUT_TOP = 0.94
+RAISED_TOP = 0.96
 NMOS_TOP = 0.79
 
-# Metal1 rows through the gap, from the bottom: CK, then MC and Z2, then Q
-ROW_CK = 1.05
-ROW_CK_RAISED = 1.10
-ROW_MC = 1.44
-ROW_Q = 1.78
-HALF = 0.08
-LANDING = 0.13
+# rows and lanes over the raised nMOS
+LOW_ROW = (1.10, 1.26)
+HIGH_ROW = (1.44, 1.60)
+LOW_LANE = (1.03, 1.16)
+CK_BRIDGE = (1.51, 1.64)
 
-# stage-to-stage nets ride the upper lane out of a GatPoly jumper beside the strip ends
-LANE = 1.47
+# DFF2 stage 1 links and supply cuts
+D_ROW = (1.02, 1.18)
+N6_LINK = (0.68, 0.84)
+N4_LINK = (1.78, 1.94)
+VSS_CUT = 0.42
+VDD_CUT = 2.20
+
+# CK and MC pins between the flip-flops
+PIN_SPAN = (4.315, 5.185)
+MC_PIN = (0.945, 1.155)
+CK_PIN = (1.365, 1.575)
+
+# strip and riser positions
+MC_RISER = 4.47
+JUMPER = 4.865
 JUMP_LOW = 0.55
-JUMP_HIGH = 2.33
-TO_JUMPER = 0.22
+DFF2_INPUT = 5.335
+DFF2_LATCH = 7.94
+Z2_RISER = 10.015
 
-# where the pMOS strip of a stage starts, from its nMOS strip
-SECOND_P = 0.62
-THIRD_P = 0.31
-
-# pin tracks; the Q pin stands on the Metal2 track right of the output strap
-MC_PIN = 1.47
-Q_TRACK = 12.24
-
-# rule distances the placement is built from, read from the kit's rule table
 RULES = Template()
-GATE = RULES.rule("Gat_a")
-ENCLOSURE = RULES.rule("Cnt_c")
+LANE = RULES.rule("Gat_a")
+LOWER, UPPER = (um(y) for y in RULES.lane_tracks)
 POLY_SPACE = RULES.rule("Gat_b")
-PAD = RULES.rule("Cnt_a") / 2 + RULES.rule("Cnt_d")
-TO_CONTACT = RULES.rule("Cnt_f") + RULES.rule("Cnt_a") / 2
+METAL_SPACE = RULES.rule("M1_b")
+CUT = RULES.rule("Cnt_a") / 2
+PAD = CUT + RULES.rule("Cnt_d")
+LANDING = CUT + RULES.rule("M1_c1")
 FIRST_GATE = RULES.rule("Cnt_c") + RULES.rule("Cnt_a") + RULES.rule("Cnt_f")
 ONE_CUT = 2 * RULES.rule("Cnt_f") + RULES.rule("Cnt_a")
-PAD_SHIFT = 0.085
-
-# the DFF2 stage-1 links pass supply contacts of one cut, at the far edge of their strip
-N6_LINK = (0.68, 0.84)
-N4_LINK = (2.04, 2.20)
-VSS_CUT = 0.42
-VDD_CUT = 2.49
 
 
-def centre(g):
-    return um(g.x0 + g.x1) / 2
+def mid(band):
+    return (band[0] + band[1]) / 2
 
 
-def supply(cell, columns, net):
+def centre(shape):
+    return um(shape.x0 + shape.x1) / 2
+
+
+def to_rail(cell, columns, net):
     for strap in columns.get(net, []):
         if net == "VSS":
             cell.metal1(um(strap.x0), 0, um(strap.x1), um(strap.y1))
@@ -68,163 +78,179 @@ def supply(cell, columns, net):
             cell.metal1(um(strap.x0), um(strap.y0), um(strap.x1), 2.94)
 
 
-def row_contact(cell, g, y, shift=0.0):
-    # the gate's own poly reaches a Metal1 row through the gap; the pad may sit off its centre
-    if g.kind == "n":
-        cell.gatpoly(um(g.x0), um(g.y1) - 0.01, um(g.x1), y)
-    else:
-        cell.gatpoly(um(g.x0), y, um(g.x1), um(g.y0) + 0.01)
-    x = round(centre(g) + shift, 3)
-    cell.gate_contact(x, y)
-    return x
+def reach(cell, strap, y0=None, y1=None):
+    low = um(strap.y0) if y0 is None else min(um(strap.y0), y0)
+    high = um(strap.y1) if y1 is None else max(um(strap.y1), y1)
+    cell.metal1(um(strap.x0), low, um(strap.x1), high)
 
 
-def jumper(cell, low, high, lower, upper):
-    # an output node crosses the gap in GatPoly beside the strip ends, so every Metal1 row passes over it;
-    # where the strips end apart the two legs meet on the lane that leaves the jumper
-    cell.gatpoly(low - GATE / 2, JUMP_LOW, low + GATE / 2, LANE)
-    cell.gatpoly(high - GATE / 2, LANE, high + GATE / 2, JUMP_HIGH)
-    cell.gate_contact(low, JUMP_LOW, landing="vertical")
-    cell.gate_contact(high, JUMP_HIGH, landing="vertical")
-    cell.metal1(um(lower.x0), JUMP_LOW - HALF, low, JUMP_LOW + HALF)
-    cell.metal1(um(upper.x0), JUMP_HIGH - HALF, high, JUMP_HIGH + HALF)
-    cell.metal1(um(lower.x0), um(lower.y0), um(lower.x1), JUMP_LOW + HALF)
-    cell.metal1(um(upper.x0), JUMP_HIGH - HALF, um(upper.x1), um(upper.y1))
+def rise(cell, g, top):
+    cell.gatpoly(um(g.x0), um(g.y1) - 0.01, um(g.x1), top)
 
 
-def place_jumper(cell, lower, upper, pad_right, p_offset):
-    # legs keep TO_JUMPER from their strip ends, the low leg clears the last clock pad, and the next
-    # stage starts where its nMOS and pMOS strips both clear the legs
-    low = round(max(um(lower.x1) + ENCLOSURE + TO_JUMPER, pad_right + POLY_SPACE + GATE / 2), 3)
-    high = round(max(um(upper.x1) + ENCLOSURE + TO_JUMPER, low), 3)
-    jumper(cell, low, high, lower, upper)
-    return low, round(max(low + TO_JUMPER, high + TO_JUMPER - p_offset), 3)
-
-
-def second_stage(cell, x, data, output, n_width, p_width, feed, p_next):
-    # the clocked pMOS stands right of the data gate, clear of the lane that feeds it
-    ck_n = gate("CK", width=n_width)
-    data_n = gate(data, at=round(x + FIRST_GATE + GATE + POLY_SPACE, 3), width=n_width)
-    _, n_cols = cell.strip("n", x, n_width, ["VSS", ck_n, "-", data_n, output], top=NMOS_TOP)
-    ck_at = round(um(data_n.x1) + POLY_SPACE, 3)
-    ck_p = gate("CK", at=ck_at)
-    _, p_cols = cell.strip("p", round(ck_at - TO_CONTACT - PAD, 3), p_width, ["VDD", ck_p, output])
-    supply(cell, n_cols, "VSS")
-    supply(cell, p_cols, "VDD")
-    row_contact(cell, ck_n, ROW_CK, -PAD_SHIFT)
-    pad = row_contact(cell, ck_p, ROW_CK, PAD_SHIFT)
-    cell.gatpoly(um(data_n.x0), um(data_n.y1) - 0.01, um(data_n.x1), LANE)
-    cell.lane(data, LANE, feed - GATE / 2, um(data_n.x1))
-    return place_jumper(cell, n_cols[output][0], p_cols[output][0], pad + PAD, p_next)
-
-
-def third_stage(cell, x, data, output, n_width, p_width, feed, p_next):
-    ck_n = gate("CK", width=n_width)
-    data_at = round(x + FIRST_GATE + GATE + POLY_SPACE, 3)
-    data_n, data_p = gate(data, at=data_at, width=n_width), gate(data, at=data_at)
-    _, n_cols = cell.strip("n", x, n_width, ["VSS", ck_n, "-", data_n, output], top=NMOS_TOP)
-    _, p_cols = cell.strip("p", round(data_at - TO_CONTACT - PAD, 3), p_width, ["VDD", data_p, output])
-    cell.join(data_n, data_p)
-    supply(cell, n_cols, "VSS")
-    supply(cell, p_cols, "VDD")
-    pad = row_contact(cell, ck_n, ROW_CK, -PAD_SHIFT)
-    cell.lane(data, LANE, feed - GATE / 2, um(data_n.x1))
-    low, start = place_jumper(cell, n_cols[output][0], p_cols[output][0], pad + PAD, p_next)
-    return low, start, pad
+def drop(cell, g, bottom):
+    cell.gatpoly(um(g.x0), bottom, um(g.x1), um(g.y0) + 0.01)
 
 
 def draw(cell):
     w = WIDTH
 
-    # DFF1 stage 1 with the header and the clamp
-    mc_n, q_n = gate("MC", width=w["MC"]), gate("Q", width=w["MN1"])
-    mc_p, q_p, ck_a = gate("MC", at=0.445), gate("Q", at=0.955), gate("CK", at=1.47)
-    _, a_n = cell.strip("n", 0.105, w["MN1"], ["X1", mc_n, "VSS", q_n, "X1"], top=NMOS_TOP)
-    _, a_p = cell.strip("p", 0.105, w["MP1"], ["VDD", mc_p, "-", q_p, "-", ck_a, "X1"])
-    cell.join(mc_n, mc_p)
-    cell.join(q_n, q_p)
-    supply(cell, a_n, "VSS")
-    supply(cell, a_p, "VDD")
-
-    # X1 joins its two nMOS drains on the CK row, which only starts at the clocked pMOS
-    x1_left, x1_right = a_n["X1"]
-    for strap in (x1_left, x1_right):
-        cell.metal1(um(strap.x0), um(strap.y0), um(strap.x1), ROW_CK + HALF)
-    cell.metal1(um(x1_left.x0), ROW_CK - HALF, um(x1_right.x1), ROW_CK + HALF)
-    ck_start = row_contact(cell, ck_a, ROW_CK, 0.13)
-    q_start = row_contact(cell, q_p, ROW_Q, 0.11)
-    mc_start = centre(mc_p)
-    cell.gate_contact(mc_start, MC_PIN)
-    jump_x1, b = place_jumper(cell, x1_right, a_p["X1"][0], ck_start + PAD, SECOND_P)
+    # output inverter and DFF1 stage 1
+    z2_n, mc_n, q_n = gate("Z2", width=w["MN13"]), gate("MC", width=w["MC"]), gate("Q", width=w["MN1"])
+    _, input1_n = cell.strip("n", 0.105, 0.30, ["Q", z2_n, "VSS", mc_n, "X1", q_n, "VSS"], top=INPUT_TOP)
+    z2_p, mc_p = gate("Z2", width=w["MP11"]), gate("MC", width=w["MH"])
+    q_p, ck_a = gate("Q", at=um(q_n.x0), width=w["MP1"]), gate("CK", width=w["MP2"])
+    _, input1_p = cell.strip("p", 0.105, 0.60, ["Q", z2_p, "VDD", mc_p, "-", q_p, "-", ck_a, "X1"], top=PMOS_TOP)
+    for lower, upper in ((z2_n, z2_p), (mc_n, mc_p), (q_n, q_p)):
+        cell.join(lower, upper)
+    x1_low, x1_high = input1_n["X1"][0], input1_p["X1"][0]
 
     # DFF1 stages 2 and 3
-    jump_y1, c = second_stage(cell, b, "X1", "Y1", w["MN3"], w["MP3"], jump_x1, THIRD_P)
-    jump_q1b, d, _ = third_stage(cell, c, "Y1", "Q1B", w["MN4"], w["MP4"], jump_y1, 0)
+    dff1_latch = centre(x1_high) + CUT + METAL_SPACE - RULES.rule("Cnt_c")
+    x1_n, ck3_n = gate("X1", width=w["MN2"]), gate("CK", width=w["MN3"])
+    ck4_n, y1_n = gate("CK", width=w["MN4"]), gate("Y1", width=w["MN5"])
+    items = ["Y1", x1_n, "-", ck3_n, "VSS", ck4_n, "-", y1_n, "Q1B"]
+    _, latch1_n = cell.strip("n", dff1_latch, 0.38, items, top=RAISED_TOP)
+    ck3_p, y1_p = gate("CK", at=um(ck3_n.x0), width=w["MP3"]), gate("Y1", at=um(y1_n.x0), width=w["MP4"])
+    _, latch1_p = cell.strip("p", um(ck3_n.x0) - FIRST_GATE, 0.60, ["Y1", ck3_p, "VDD", y1_p, "Q1B"], top=PMOS_TOP)
+    cell.join(ck3_n, ck3_p)
+    cell.join(y1_n, y1_p)
 
-    # DFF2 stage 1: pull-down n6 and pull-up n4 each need a link past a supply contact
-    mc_at = round(d + FIRST_GATE + GATE + ONE_CUT, 3)
-    z2_at = round(mc_at + GATE + ONE_CUT, 3)
-    q1b_n, mc2_n, z2_n = gate("Q1B", width=w["MN7"]), gate("MC", at=mc_at), gate("Z2", at=z2_at)
-    q1b_p, mc2_p, z2_p = gate("Q1B", at=d + FIRST_GATE), gate("MC", at=mc_at), gate("Z2", at=z2_at)
-    ck_d = gate("CK")
-    _, d_n = cell.strip("n", d, w["MN7"], ["n6", q1b_n, "-", mc2_n, "n6", z2_n, "X2"], top=NMOS_TOP)
-    _, d_p = cell.strip("p", d, w["MP7"], ["n4", q1b_p, "-", mc2_p, "-", z2_p, "n4", ck_d, "X2"])
-    cell.join(q1b_n, q1b_p)
-    cell.join(mc2_n, mc2_p)
-    cell.join(z2_n, z2_p)
-
-    vss_x = (um(q1b_n.x1) + um(mc2_n.x0)) / 2
-    cell.cont(vss_x, VSS_CUT)
-    cell.metal1(vss_x - LANDING, 0, vss_x + LANDING, VSS_CUT + HALF)
-    vdd_x = (um(mc2_p.x1) + um(z2_p.x0)) / 2
-    cell.cont(vdd_x, VDD_CUT)
-    cell.metal1(vdd_x - LANDING, VDD_CUT - HALF, vdd_x + LANDING, 2.94)
-    n6_left, n6_mid = d_n["n6"]
-    for strap in (n6_left, n6_mid):
-        cell.metal1(um(strap.x0), um(strap.y0), um(strap.x1), N6_LINK[1])
-    cell.metal1(um(n6_left.x0), N6_LINK[0], um(n6_mid.x1), N6_LINK[1])
-    n4_left, n4_mid = d_p["n4"]
-    for strap in (n4_left, n4_mid):
-        cell.metal1(um(strap.x0), N4_LINK[0], um(strap.x1), um(strap.y1))
-    cell.metal1(um(n4_left.x0), N4_LINK[0], um(n4_mid.x1), N4_LINK[1])
-
-    cell.lane("Q1B", LANE, jump_q1b - GATE / 2, um(q1b_n.x1))
-    mc_end = row_contact(cell, mc2_p, ROW_MC)
-    z2_start = row_contact(cell, z2_p, ROW_MC)
-    # this pad moves only as far left as Gat_b to the Z2 pad on the row above allows
-    ck_raised = row_contact(cell, ck_d, ROW_CK_RAISED, -0.03)
-    jump_x2, e = place_jumper(cell, d_n["X2"][0], d_p["X2"][0], ck_raised + PAD, SECOND_P)
+    # DFF2 stage 1
+    start = DFF2_INPUT
+    mc_at, z2_at = start + FIRST_GATE + LANE + ONE_CUT, start + FIRST_GATE + 2 * LANE + 2 * ONE_CUT
+    q1b_n, mc2_n = gate("Q1B", width=w["MN7"]), gate("MC", at=mc_at, width=w["MN8"])
+    z2_dn = gate("Z2", at=z2_at, width=w["MN6"])
+    _, input2_n = cell.strip("n", start, 0.52, ["n6", q1b_n, "-", mc2_n, "n6", z2_dn, "X2"], top=NMOS_TOP)
+    q1b_p, mc2_p = gate("Q1B", width=w["MP7"]), gate("MC", at=mc_at, width=w["MP6"])
+    z2_dp = gate("Z2", at=z2_at, width=w["MP5"])
+    ck_d = gate("CK", at=z2_at + LANE + ONE_CUT + 0.05, width=w["MP8"])
+    items = ["n4", q1b_p, "-", mc2_p, "-", z2_dp, "n4", ck_d, "X2"]
+    _, input2_p = cell.strip("p", start, 0.60, items, top=PMOS_TOP)
+    for lower, upper in ((q1b_n, q1b_p), (mc2_n, mc2_p), (z2_dn, z2_dp)):
+        cell.join(lower, upper)
 
     # DFF2 stages 2 and 3
-    jump_y2, f = second_stage(cell, e, "X2", "Y2", w["MN10"], w["MP9"], jump_x2, THIRD_P)
-    jump_z2, g, ck_end = third_stage(cell, f, "Y2", "Z2", w["MN12"], w["MP10"], jump_y2, 0)
-    cell.gate_contact(jump_z2, ROW_MC)
+    x2_n, ck10_n = gate("X2", width=w["MN9"]), gate("CK", width=w["MN10"])
+    ck12_n, y2_n = gate("CK", width=w["MN12"]), gate("Y2", width=w["MN11"])
+    items = ["Y2", x2_n, "-", ck10_n, "VSS", ck12_n, "-", y2_n, "Z2"]
+    _, latch2_n = cell.strip("n", DFF2_LATCH, 0.52, items, top=NMOS_TOP)
+    ck9_p, y2_p = gate("CK", at=um(ck10_n.x0), width=w["MP9"]), gate("Y2", at=um(y2_n.x0), width=w["MP10"])
+    _, latch2_p = cell.strip("p", um(ck10_n.x0) - FIRST_GATE, 0.62, ["Y2", ck9_p, "VDD", y2_p, "Z2"], top=PMOS_TOP)
+    cell.join(ck10_n, ck9_p)
+    cell.join(y2_n, y2_p)
 
-    # output inverter; Q is drawn at the cell edge, where no row has to pass it
-    z2_gn, z2_gp = gate("Z2", width=w["MN13"]), gate("Z2", width=w["MP11"])
-    _, g_n = cell.strip("n", g, w["MN13"], ["VSS", z2_gn, "Q"], top=NMOS_TOP)
-    _, g_p = cell.strip("p", g, w["MP11"], ["VDD", z2_gp, "Q"])
-    cell.join(z2_gn, z2_gp)
-    supply(cell, g_n, "VSS")
-    supply(cell, g_p, "VDD")
-    cell.lane("Z2", LANE, jump_z2 - GATE / 2, um(z2_gn.x1))
-    q_low, q_high = g_n["Q"][0], g_p["Q"][0]
-    cell.metal1(um(q_low.x0), um(q_low.y0), um(q_low.x1), um(q_high.y1))
+    # supplies
+    for columns in (input1_n, latch1_n, latch2_n):
+        to_rail(cell, columns, "VSS")
+    for columns in (input1_p, latch1_p, latch2_p):
+        to_rail(cell, columns, "VDD")
+    vss = (um(q1b_n.x1) + um(mc2_n.x0)) / 2
+    cell.cont(vss, VSS_CUT)
+    cell.metal1(vss - LANDING, 0, vss + LANDING, VSS_CUT + CUT)
+    vdd = (um(mc2_p.x1) + um(z2_dp.x0)) / 2
+    cell.cont(vdd, VDD_CUT)
+    cell.metal1(vdd - LANDING, VDD_CUT - CUT, vdd + LANDING, 2.94)
 
-    # CK row, raised over the n6 link
-    rise = um(n6_left.x0) - 0.20
-    cell.metal1(ck_start - LANDING, ROW_CK - HALF, rise, ROW_CK + HALF)
-    cell.metal1(rise - 0.16, ROW_CK - HALF, rise, ROW_CK_RAISED + HALF)
-    cell.metal1(rise - 0.16, ROW_CK_RAISED - HALF, ck_raised + LANDING, ROW_CK_RAISED + HALF)
-    cell.metal1(ck_raised - LANDING, ROW_CK - HALF, ck_raised + LANDING, ROW_CK_RAISED + HALF)
-    cell.metal1(ck_raised - LANDING, ROW_CK - HALF, ck_end + LANDING, ROW_CK + HALF)
+    # Q to its column
+    q_low, q_high = input1_n["Q"][0], input1_p["Q"][0]
+    q_pad = um(ck_a.x0) - POLY_SPACE - PAD
+    cell.gate_contact(q_pad, mid(HIGH_ROW))
+    cell.metal1(um(q_low.x0), HIGH_ROW[0], q_pad + LANDING, HIGH_ROW[1])
+    cell.pin("Q", (0.135, um(q_low.y0), 0.345, um(q_high.y1)), direction="output")
 
-    # MC and Z2 share a row, Q has its own
-    cell.metal1(mc_start, ROW_MC - HALF, mc_end + LANDING, ROW_MC + HALF)
-    cell.metal1(z2_start - LANDING, ROW_MC - HALF, jump_z2 + LANDING, ROW_MC + HALF)
-    cell.metal1(q_start - LANDING, ROW_Q - HALF, um(q_low.x1), ROW_Q + HALF)
+    # X1 to the stage 2 gate
+    x1_pad = centre(x1_high)
+    reach(cell, x1_low, y1=LOW_ROW[1])
+    reach(cell, x1_high, y0=LOW_ROW[0])
+    cell.metal1(um(x1_low.x0), LOW_ROW[0], um(x1_high.x1), LOW_ROW[1])
+    cell.gate_contact(x1_pad, mid(LOW_ROW), landing="vertical")
+    cell.gatpoly(x1_pad - PAD, LOW_LANE[0], um(x1_n.x1), LOW_LANE[1])
+    rise(cell, x1_n, LOW_LANE[1])
 
-    # pins
-    cell.pin("CK", (2.495, 0.945, 3.265, 1.155), use="clock")
-    cell.pin("MC", (0.095, MC_PIN - 0.105, 0.865, MC_PIN + 0.105))
-    cell.pin("Q", (um(q_low.x0), 1.325, Q_TRACK + 0.105, 2.035), direction="output")
+    # CK within DFF1
+    y1_low, y1_high = latch1_n["Y1"][0], latch1_p["Y1"][0]
+    drop(cell, ck_a, CK_BRIDGE[0])
+    cell.gatpoly(um(ck_a.x0), CK_BRIDGE[0], um(ck3_p.x1), CK_BRIDGE[1])
+    cell.gatpoly(um(ck3_n.x0), LOW_LANE[0], um(ck4_n.x1), LOW_LANE[1])
+    rise(cell, ck4_n, LOW_LANE[1])
+    ck_pad = um(y1_high.x1) + METAL_SPACE + LANDING
+    cell.gate_contact(ck_pad, mid(HIGH_ROW))
+
+    # Y1 to its column
+    reach(cell, y1_low, y1=LOW_ROW[1])
+    reach(cell, y1_high, y0=LOW_ROW[0])
+    y1_pad = um(ck4_n.x1) + POLY_SPACE + PAD
+    cell.gate_contact(y1_pad, mid(LOW_ROW))
+    cell.metal1(um(y1_low.x0), LOW_ROW[0], y1_pad + LANDING, LOW_ROW[1])
+
+    # Q1B crosses the gap in a GatPoly jumper beside the strip ends, so that the CK and MC rows pass over it
+    q1b_low, q1b_high = latch1_n["Q1B"][0], latch1_p["Q1B"][0]
+    jump_high = um(q1b_high.y0 + q1b_high.y1) / 2
+    reach(cell, q1b_low, y0=JUMP_LOW - CUT)
+    cell.metal1(um(q1b_low.x0), JUMP_LOW - CUT, JUMPER + CUT, JUMP_LOW + CUT)
+    cell.metal1(um(q1b_high.x0), jump_high - CUT, JUMPER + CUT, jump_high + CUT)
+    cell.gatpoly(JUMPER - LANE / 2, JUMP_LOW, JUMPER + LANE / 2, jump_high)
+    cell.gate_contact(JUMPER, JUMP_LOW, landing="vertical")
+    cell.gate_contact(JUMPER, jump_high, landing="vertical")
+    cell.gatpoly(JUMPER - LANE / 2, LOWER - LANE / 2, um(q1b_n.x1), LOWER + LANE / 2)
+
+    # MC riser, pin and row
+    drop(cell, mc_n, BOTTOM_WIRE[0])
+    cell.gatpoly(um(mc_n.x0), BOTTOM_WIRE[0], MC_RISER + LANE / 2, BOTTOM_WIRE[1])
+    cell.gatpoly(MC_RISER - LANE / 2, BOTTOM_WIRE[0], MC_RISER + LANE / 2, LOWER)
+    cell.gate_contact(MC_RISER, LOWER)
+    mc_pad = centre(mc2_n)
+    cell.gate_contact(mc_pad, mid(D_ROW))
+    cell.pin("MC", (MC_RISER - LANDING, MC_PIN[0], PIN_SPAN[1], MC_PIN[1]))
+    cell.metal1(PIN_SPAN[1] - 0.2, D_ROW[0], mc_pad + LANDING, D_ROW[1])
+
+    # CK row and pin
+    x2_low, x2_high = input2_n["X2"][0], input2_p["X2"][0]
+    ck_d_pad = um(x2_high.x0) - METAL_SPACE - LANDING
+    cell.gate_contact(ck_d_pad, mid(HIGH_ROW))
+    cell.metal1(ck_pad - LANDING, HIGH_ROW[0], ck_d_pad + LANDING, HIGH_ROW[1])
+    cell.pin("CK", (PIN_SPAN[0], CK_PIN[0], PIN_SPAN[1], CK_PIN[1]), use="clock")
+    drop(cell, ck_d, UPPER - LANE / 2)
+    cell.gatpoly(ck_d_pad - PAD, UPPER - LANE / 2, um(ck9_p.x1), UPPER + LANE / 2)
+
+    # n6 and n4 links
+    n6_left, n6_mid = input2_n["n6"]
+    for strap in (n6_left, n6_mid):
+        reach(cell, strap, y1=N6_LINK[1])
+    cell.metal1(um(n6_left.x0), N6_LINK[0], um(n6_mid.x1), N6_LINK[1])
+    n4_left, n4_mid = input2_p["n4"]
+    for strap in (n4_left, n4_mid):
+        reach(cell, strap, y0=N4_LINK[0])
+    cell.metal1(um(n4_left.x0), N4_LINK[0], um(n4_mid.x1), N4_LINK[1])
+
+    # X2 to the stage 2 gate
+    x2_pad = ck_d_pad + 2 * PAD + POLY_SPACE
+    x2_pad_y = UPPER - LANE / 2 - POLY_SPACE - PAD
+    reach(cell, x2_low, y1=D_ROW[1])
+    reach(cell, x2_high, y0=D_ROW[0])
+    cell.metal1(um(x2_low.x0), D_ROW[0], x2_pad + LANDING, D_ROW[1])
+    cell.gate_contact(x2_pad, x2_pad_y)
+    cell.gatpoly(x2_pad - PAD, LOWER - LANE / 2, um(x2_n.x1), LOWER + LANE / 2)
+    rise(cell, x2_n, LOWER + LANE / 2)
+
+    # CK to the stage 3 nMOS
+    cell.gatpoly(um(ck10_n.x0), LOWER - LANE / 2, um(ck12_n.x1), LOWER + LANE / 2)
+    rise(cell, ck12_n, LOWER + LANE / 2)
+
+    # Y2 to its column
+    y2_low, y2_high, z2_low, z2_high = latch2_n["Y2"][0], latch2_p["Y2"][0], latch2_n["Z2"][0], latch2_p["Z2"][0]
+    y2_pad = um(z2_low.x0) - METAL_SPACE - LANDING
+    reach(cell, y2_low, y1=UPPER + CUT)
+    reach(cell, y2_high, y0=UPPER - CUT)
+    cell.gate_contact(y2_pad, UPPER)
+    cell.metal1(um(y2_low.x0), UPPER - CUT, y2_pad + LANDING, UPPER + CUT)
+
+    # Z2 riser and wire
+    cell.metal1(um(z2_low.x0), um(z2_low.y0), um(z2_low.x1), um(z2_high.y1))
+    cell.metal1(um(z2_low.x0), LOWER - CUT, Z2_RISER + LANDING, LOWER + CUT)
+    cell.gate_contact(Z2_RISER, LOWER)
+    cell.gatpoly(Z2_RISER - LANE / 2, LOWER, Z2_RISER + LANE / 2, TOP_WIRE[1])
+    cell.gatpoly(um(z2_p.x0), TOP_WIRE[0], Z2_RISER + LANE / 2, TOP_WIRE[1])
+    for g in (z2_p, z2_dp):
+        rise(cell, g, TOP_WIRE[1])

@@ -15,7 +15,7 @@ module yadek_div23pt_1 (Q, CK, DC);
     q2 <= !q2 & (!q1 | DC);
   end
   specify
-    $setup(DC, posedge CK, 0.1293);
+    $setup(DC, posedge CK, 0.1320);
     $hold(posedge CK, DC, -0.0020);
     (posedge CK => (Q : DC)) = (0.1113, 0.2602);
   endspecify
