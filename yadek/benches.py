@@ -489,11 +489,8 @@ def mode_change(cell):
             fall = first + (k + 0.5) / MODE_CHANGE["phases"] * period
             body += spice.ramp(f"VM{index}", f"m{index}", [(0, setting.vdd), (fall - 15e-12, setting.vdd),
                                                             (fall + 15e-12, 0)])
-            body += f"X{index} q{index} ck m{index} vdd 0 {cell}\nXL{index} l{index} ln{index} q{index} ln{index} vdd 0 {LOAD}\n"
-            levels = {net: rule(*before) * setting.vdd for net, rule in recipe.state_nets.items()}
-            nodes = " ".join(f"v({'q' + str(index) if net == 'q' else f'x{index}.{net}'})={v:g}" for net, v in levels.items())
-            nodes += "".join(f" v(x{index}.{net})=0" for net in recipe.gated_nets)
-            body += f".ic {nodes}\n"
+            body += recipe.instance(index, f"q{index}", "ck", f"m{index}", before, gated=True)
+            body += f"XL{index} l{index} ln{index} q{index} ln{index} vdd 0 {LOAD}\n"
             runs.append((state, before, k, fall))
             probes.append(f"v(q{index})")
     stop = period * MODE_CHANGE["periods"] + period

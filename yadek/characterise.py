@@ -381,7 +381,7 @@ class TspcFlop(Cell):
         # D at the level that sets Q = start_q at the first edge, then the given (time, slew) changes
         return waveform("D", "d", 1 if start_q else 0, edges, self.vdd)
 
-    def constraint(self, kind, data, gated=False):
+    def constraint(self, kind, data):
         # setup: D reaches its new level t before the CK edge; hold: D leaves the captured level t after it
         first = 0.2 * NS
         t_edge = self.crossing(first + self.period, self.clock_slew)

@@ -19,6 +19,16 @@ def netlist(cell):
     return path
 
 
+def bench_setting(tmp_path, monkeypatch, cell):
+    # the environment that signoff gives a command bench, at typ_1p20V_25C, for the cell's netlist
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {spice.kit_folder(spice.KIT)}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
+                      f".temp {TYP.temp:g}\n.param vdd={TYP.vdd:g}\n")
+    for key, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": header, "SIGNOFF_VDD": TYP.vdd,
+                       "SIGNOFF_NETLIST": netlist(cell), "SIGNOFF_CORNER": TYP.name}.items():
+        monkeypatch.setenv(key, str(value))
+
+
 def liberty_table(cell, pin, group):
     library = parse((BUILD / "lib" / "yadek_typ_1p20V_25C.lib").read_text())
     for child in library[3]:
@@ -88,12 +98,7 @@ def test_toggle_limit_at_a_finer_time_step(tmp_path, monkeypatch):
     # flip-flop divides and 5 % above it does not
     report = json.loads((BUILD / "signoff" / "yadek" / "report.json").read_text())
     fmax = report["figures"]["spec.toggle_tspc_typ"] * 1e9
-    header = tmp_path / "header.spice"
-    header.write_text(f".lib {spice.kit_folder(spice.KIT)}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
-                      f".temp {TYP.temp:g}\n.param vdd={TYP.vdd:g}\n")
-    for key, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": header, "SIGNOFF_VDD": TYP.vdd,
-                       "SIGNOFF_NETLIST": netlist("yadek_dfftspc_1"), "SIGNOFF_CORNER": TYP.name}.items():
-        monkeypatch.setenv(key, str(value))
+    bench_setting(tmp_path, monkeypatch, "yadek_dfftspc_1")
     setting = Setting()
     below, _ = toggle_run(setting, "yadek_dfftspc_1", fmax / 1.05, "below", step=0.25e-12)
     above, _ = toggle_run(setting, "yadek_dfftspc_1", fmax * 1.05, "above", step=0.25e-12)
@@ -131,12 +136,7 @@ def test_header_and_clamp_charge_against_their_own_supplies(tmp_path, monkeypatc
     from yadek.benches import DRIVER, LOAD, clock_chain, header_charges
 
     cell = "yadek_div23hd_1"
-    header = tmp_path / "header.spice"
-    header.write_text(f".lib {spice.kit_folder(spice.KIT)}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
-                      f".temp {TYP.temp:g}\n.param vdd={TYP.vdd:g}\n")
-    for key, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": header, "SIGNOFF_VDD": TYP.vdd,
-                       "SIGNOFF_NETLIST": netlist(cell), "SIGNOFF_CORNER": TYP.name}.items():
-        monkeypatch.setenv(key, str(value))
+    bench_setting(tmp_path, monkeypatch, cell)
     setting = Setting()
     setting.include(LOAD)
     frequency = 2e9
@@ -202,12 +202,7 @@ def test_divider_energy_against_a_lone_run(tmp_path, monkeypatch, capsys):
     # integral, against the toggle bench's run of that cell alone, which averages the supply current
     from yadek.benches import divider_energy, divider_run
 
-    header = tmp_path / "header.spice"
-    header.write_text(f".lib {spice.kit_folder(spice.KIT)}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
-                      f".temp {TYP.temp:g}\n.param vdd={TYP.vdd:g}\n")
-    for key, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": header, "SIGNOFF_VDD": TYP.vdd,
-                       "SIGNOFF_NETLIST": netlist("yadek_div23hd_1"), "SIGNOFF_CORNER": TYP.name}.items():
-        monkeypatch.setenv(key, str(value))
+    bench_setting(tmp_path, monkeypatch, "yadek_div23hd_1")
     divider_energy()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist("yadek_div23pt_1")))
