@@ -4,9 +4,9 @@ SHELL := /bin/bash
 
 PYTHON ?= python3
 BUILD := build
-CELLS := yadek_dfftspc_1 yadek_dffetspc_1 yadek_buf_4 yadek_div23pt_1 yadek_div23hd_1 yadek_tap_1 yadek_fill_1
+CELLS := yadek_dfftspc_1 yadek_dffetspc_1 yadek_buf_4 yadek_div23pt_1 yadek_div23hd_1 yadek_inv_1 yadek_nand2_1 yadek_nor2_1 yadek_tie_1 yadek_tap_1 yadek_fill_1
 FIGURES := $(filter-out doc/figures/yadek_fill_1.png,$(CELLS:%=doc/figures/%.png))
-CHARACTERISED := yadek_dfftspc_1 yadek_dffetspc_1 yadek_buf_4 yadek_div23pt_1 yadek_div23hd_1
+CHARACTERISED := yadek_dfftspc_1 yadek_dffetspc_1 yadek_buf_4 yadek_div23pt_1 yadek_div23hd_1 yadek_inv_1 yadek_nand2_1 yadek_nor2_1 yadek_tie_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 GENERATOR := yadek/layout.py yadek/template.py yadek/views.py tech/yadek7t.toml
 CHARACTERISER := yadek/characterise.py yadek/spice.py
@@ -17,7 +17,7 @@ empty :=
 space := $(empty) $(empty)
 joined = $(subst $(space),$(comma),$(strip $(1)))
 
-.PHONY: all cells extract characterise views figures datasheet decks kit-findings kit-check signoff test unit simulation clean
+.PHONY: all cells extract characterise views figures datasheet decks kit-findings kit-check signoff test unit simulation clean block block-supply
 
 all: signoff
 
@@ -53,6 +53,28 @@ views: cells characterise
 	cp $(CORNERS:%=$(BUILD)/lib/yadek_%.lib) lib/
 	$(PYTHON) -m yadek.views specify lib/yadek_typ_1p20V_25C.lib $(foreach c,$(CHARACTERISED),cells/$(c)/$(c).v)
 
+BLOCK_CONFIG ?= block/div89/config.mk
+BLOCK_NETLIST ?= block/div89/div89.v
+BLOCK_WORK := $(BUILD)/block/work
+BLOCK_RESULTS := $(BLOCK_WORK)/results/yadek/div89/base
+NUM_CORES ?= 2
+
+block: $(BUILD)/block/6_final.odb $(BUILD)/block/6_final.gds
+
+# the flow runs from FLOW_HOME with its work folder under build/; TMPDIR stays short because abc hangs on a long one
+$(BUILD)/block/6_final.odb $(BUILD)/block/6_final.gds &: $(BLOCK_CONFIG) $(BLOCK_NETLIST) block/div89/div89.sdc \
+        block/div89/keep.tcl $(wildcard platform/yadek/*) $(CELLS:%=$(BUILD)/gds/%.gds) $(wildcard lef/*.lef lib/*.lib)
+	rm -rf $(BLOCK_WORK)
+	TMPDIR=/tmp $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath $(BLOCK_CONFIG)) WORK_HOME=$(abspath $(BLOCK_WORK)) \
+	    NUM_CORES=$(NUM_CORES) finish
+	$(PYTHON) -m block.div89.kept $(BLOCK_NETLIST) $(BLOCK_RESULTS)/6_final.v
+	cp $(BLOCK_RESULTS)/6_final.def $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BUILD)/block/
+
+# the supply current of each instance at 2.5 GHz, and the current of every rail segment of the routed block
+block-supply: extract block
+	$(PYTHON) -m block.div89.supply > $(BUILD)/block/supply.txt
+	$(PYTHON) -m block.div89.rails
+
 figures: $(FIGURES)
 
 doc/figures/%.png: $(BUILD)/gds/%.gds yadek/picture.py
@@ -71,9 +93,9 @@ kit-findings:
 
 # the datasheet, from the characterisation and the benches of the last signoff run
 datasheet:
-	$(PYTHON) -m yadek.datasheet yadek_dfftspc_1 yadek_dffetspc_1 yadek_div23pt_1 yadek_div23hd_1 yadek_buf_4
+	$(PYTHON) -m yadek.datasheet yadek_dfftspc_1 yadek_dffetspc_1 yadek_div23pt_1 yadek_div23hd_1 yadek_buf_4 yadek_inv_1 yadek_nand2_1 yadek_nor2_1 yadek_tie_1
 
-signoff: cells extract characterise
+signoff: cells extract characterise block
 	signoff run signoff/yadek.toml | tee $(BUILD)/signoff.txt
 
 unit:
@@ -94,6 +116,7 @@ test: unit
 	$(MAKE) decks
 	$(MAKE) kit-check
 	$(MAKE) simulation
+	$(MAKE) block-supply
 	tail -n 1 $(BUILD)/signoff.txt | grep -E '^SIGNOFF (PASS|OPEN)'
 
 clean:

@@ -38,7 +38,7 @@ TSPC rising-edge D flip-flop, 15.52 um2.
      - energy per input cycle at 0.5 GHz (fJ)
    * - typ_1p20V_25C
      - 105.3
-     - 127.8
+     - 127.9
      - 5.72
      - 4.63
      - 16.2
@@ -89,8 +89,8 @@ E-TSPC rising-edge D flip-flop, 15.52 um2.
      - 3.21
      - 113.3
    * - slow_1p08V_125C
-     - 139.6
-     - 295.6
+     - 139.7
+     - 295.5
      - 4.73
      - 2.10
      - 57.9
@@ -128,7 +128,7 @@ E-TSPC divide-by-2/3 with a pMOS switch on DC, 25.40 um2.
    * - typ_1p20V_25C
      - 111.3
      - 260.2
-     - 6.37 / 6.82
+     - 6.29 / 6.82
      - 2.38 / 2.33
      - 179.6 / 207.2
    * - slow_1p08V_125C
@@ -175,7 +175,7 @@ TSPC divide-by-2/3 with a header on MC that stops DFF1 in divide-by-2, 31.05 um2
      - 4.04 / 4.06
      - 14.4 / 18.9
    * - slow_1p08V_125C
-     - 230.9
+     - 230.8
      - 221.7
      - 3.81 / 3.11
      - 2.50 / 2.51
@@ -211,6 +211,123 @@ clock buffer, 11.29 um2.
    * - slow_1p08V_125C
      - 87.7
      - 85.4
+
+yadek_inv_1
+-----------
+
+inverter, 4.23 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - meaning
+   * - Y
+     - output
+     - Y = !A
+   * - A
+     - input
+     - 
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - A to Y rise (ps)
+     - fall (ps)
+   * - typ_1p20V_25C
+     - 45.5
+     - 41.8
+   * - slow_1p08V_125C
+     - 62.7
+     - 58.5
+
+yadek_nand2_1
+-------------
+
+two-input NAND, 5.64 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - meaning
+   * - Y
+     - output
+     - Y = !(A & B)
+   * - A
+     - input
+     - 
+   * - B
+     - input
+     - 
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - A to Y rise (ps)
+     - fall (ps)
+   * - typ_1p20V_25C
+     - 48.2
+     - 63.3
+   * - slow_1p08V_125C
+     - 66.9
+     - 96.0
+
+yadek_nor2_1
+------------
+
+two-input NOR, 5.64 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - meaning
+   * - Y
+     - output
+     - Y = !(A | B)
+   * - A
+     - input
+     - 
+   * - B
+     - input
+     - 
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - A to Y rise (ps)
+     - fall (ps)
+   * - typ_1p20V_25C
+     - 81.6
+     - 46.2
+   * - slow_1p08V_125C
+     - 122.3
+     - 65.7
+
+yadek_tie_1
+-----------
+
+tie cell, each output driven through a device whose gate the other holds, 4.23 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - meaning
+   * - HI
+     - output
+     - 1
+   * - LO
+     - output
+     - 0
 
 The switched node of yadek_div23pt_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -298,10 +415,10 @@ Each setup and hold of MC is bisected from steady running with the virtual suppl
      - 178.5
    * - slow_1p08V_125C
      - hold of MC rising
-     - -10.2
-     - -10.2
+     - -12.9
+     - -12.9
      - not run
-     - -10.2
+     - -12.9
    * - slow_1p08V_125C
      - hold of MC falling
      - -163.3
@@ -354,23 +471,228 @@ The ``divider_energy`` bench runs both dividers in both modes in one transient a
      - 11.3 / 15.0
      - 0.395
 
-The kit's flip-flop
--------------------
+Against the kit's cells
+-----------------------
 
-sg13g2_dfrbp_1 (a static flip-flop with reset), from the kit's Liberty at the same point:
+Each cell beside the kit's cell of the same function, from the kit's Liberty at the same point. The flip-flops stand beside sg13g2_dfrbp_1, a static flip-flop with reset. Delays and energies are of the arc from the first input (CK, A) to the first output. The energy is the internal energy of an output rise and an output fall together, without the load's own charge; the two libraries divide it between the edges differently, because the project's tables put the charge of the output's own capacitance on the rising edge. The leakage is the mean of the Liberty states, and for the E-TSPC cells it is the static current of their ratioed stages. The kit needs two cells, sg13g2_tiehi and sg13g2_tielo, for what yadek_tie_1 gives.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - CLK to Q rise (ps)
-     - fall (ps)
+     - cell
      - area (um2)
+     - rise (ps)
+     - fall (ps)
+     - energy of a rise and a fall (fJ)
+     - leakage (nW)
    * - typ_1p20V_25C
+     - yadek_dfftspc_1
+     - 15.52
+     - 105.3
+     - 127.9
+     - 13.1
+     - 4.57
+   * - typ_1p20V_25C
+     - sg13g2_dfrbp_1
+     - 52.62
      - 213.4
      - 194.2
+     - 68.2
+     - 0.567
+   * - typ_1p20V_25C
+     - yadek_dffetspc_1
+     - 15.52
+     - 91.9
+     - 200.5
+     - 7.0
+     - 52393
+   * - typ_1p20V_25C
+     - sg13g2_dfrbp_1
      - 52.62
+     - 213.4
+     - 194.2
+     - 68.2
+     - 0.567
+   * - typ_1p20V_25C
+     - yadek_buf_4
+     - 11.29
+     - 60.3
+     - 59.8
+     - 28.9
+     - 0.287
+   * - typ_1p20V_25C
+     - sg13g2_buf_4
+     - 14.52
+     - 86.4
+     - 76.2
+     - 35.9
+     - 0.337
+   * - typ_1p20V_25C
+     - yadek_inv_1
+     - 4.23
+     - 45.5
+     - 41.8
+     - 3.0
+     - 0.0397
+   * - typ_1p20V_25C
+     - sg13g2_inv_1
+     - 5.44
+     - 41.6
+     - 38.6
+     - 3.2
+     - 0.063
+   * - typ_1p20V_25C
+     - yadek_nand2_1
+     - 5.64
+     - 48.2
+     - 63.3
+     - 4.1
+     - 0.048
+   * - typ_1p20V_25C
+     - sg13g2_nand2_1
+     - 7.26
+     - 44.1
+     - 58.5
+     - 4.1
+     - 0.0812
+   * - typ_1p20V_25C
+     - yadek_nor2_1
+     - 5.64
+     - 81.6
+     - 46.2
+     - 5.3
+     - 0.0448
+   * - typ_1p20V_25C
+     - sg13g2_nor2_1
+     - 7.26
+     - 78.1
+     - 45.1
+     - 6.3
+     - 0.0829
+   * - typ_1p20V_25C
+     - yadek_tie_1
+     - 4.23
+     - not given
+     - not given
+     - not given
+     - 0.0348
+   * - typ_1p20V_25C
+     - sg13g2_tiehi
+     - 7.26
+     - not given
+     - not given
+     - not given
+     - 0.0581
+   * - typ_1p20V_25C
+     - sg13g2_tielo
+     - 7.26
+     - not given
+     - not given
+     - not given
+     - 0.0578
    * - slow_1p08V_125C
+     - yadek_dfftspc_1
+     - 15.52
+     - 160.9
+     - 199.7
+     - 10.6
+     - 2.72
+   * - slow_1p08V_125C
+     - sg13g2_dfrbp_1
+     - 52.62
      - 326.0
      - 300.8
+     - 54.3
+     - 2.63
+   * - slow_1p08V_125C
+     - yadek_dffetspc_1
+     - 15.52
+     - 139.7
+     - 295.5
+     - 5.9
+     - 25438
+   * - slow_1p08V_125C
+     - sg13g2_dfrbp_1
      - 52.62
+     - 326.0
+     - 300.8
+     - 54.3
+     - 2.63
+   * - slow_1p08V_125C
+     - yadek_buf_4
+     - 11.29
+     - 87.7
+     - 85.4
+     - 23.4
+     - 1.59
+   * - slow_1p08V_125C
+     - sg13g2_buf_4
+     - 14.52
+     - 127.4
+     - 108.9
+     - 28.3
+     - 1.65
+   * - slow_1p08V_125C
+     - yadek_inv_1
+     - 4.23
+     - 62.7
+     - 58.5
+     - 2.6
+     - 0.257
+   * - slow_1p08V_125C
+     - sg13g2_inv_1
+     - 5.44
+     - 59.0
+     - 55.4
+     - 2.7
+     - 0.307
+   * - slow_1p08V_125C
+     - yadek_nand2_1
+     - 5.64
+     - 66.9
+     - 96.0
+     - 3.5
+     - 0.263
+   * - slow_1p08V_125C
+     - sg13g2_nand2_1
+     - 7.26
+     - 62.6
+     - 87.8
+     - 3.5
+     - 0.316
+   * - slow_1p08V_125C
+     - yadek_nor2_1
+     - 5.64
+     - 122.3
+     - 65.7
+     - 4.4
+     - 0.343
+   * - slow_1p08V_125C
+     - sg13g2_nor2_1
+     - 7.26
+     - 115.9
+     - 64.4
+     - 5.1
+     - 0.409
+   * - slow_1p08V_125C
+     - yadek_tie_1
+     - 4.23
+     - not given
+     - not given
+     - not given
+     - 0.00774
+   * - slow_1p08V_125C
+     - sg13g2_tiehi
+     - 7.26
+     - not given
+     - not given
+     - not given
+     - 0.0143
+   * - slow_1p08V_125C
+     - sg13g2_tielo
+     - 7.26
+     - not given
+     - not given
+     - not given
+     - 0.0126

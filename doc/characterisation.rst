@@ -35,7 +35,7 @@ What is measured
    * - figure
      - method
    * - delay and transition tables
-     - 5 input transitions (0.01 to 0.16 ns) by 5 loads; one run a transition, with one copy of the cell for each load, at a 2 ps largest step (the second-method test below holds the delay to a 0.1 ps run)
+     - 5 input transitions (0.01 to 0.16 ns) by 5 loads; one run a transition, with one copy of the cell for each load, at a 10 ps largest step (the second-method test below holds the delay to a 0.1 ps run)
    * - internal energy
      - supply charge of each copy over the event's window, less the charge of a baseline and, where an output rises, its load's C V\ :sup:`2`. In the flip-flops' tables the baseline is a copy that gets the same clock with D held at the level the edge captures, so that it ends in the same state with no output event; the ratioed stages of yadek_dffetspc_1 draw a static current that changes across the edge, and a static current taken from one side of the edge would be wrong on the other. For input pins and the dividers the baseline is the settled static current at the end of the window times the window's length. The energy is given on the output pin's group for the clocked or input event, and on an input pin for an event that moves no output
    * - pin capacitance
@@ -43,7 +43,7 @@ What is measured
    * - leakage
      - DC operating point in each input state; a flip-flop state that the operating point does not hold is taken from a transient that captures Q and rests for 2 ns with CK and D at the state's levels
    * - setup and hold of D
-     - bisection on the data edge's time to CK, against a 10 % push-out of CK to Q from a run with D settled, with 50 ps edges on CK and D, at a 1 ps largest step
+     - bisection on the data edge's time to CK, against a 10 % push-out of CK to Q from a run with D settled, with 50 ps edges on CK and D, at a 10 ps largest step
    * - minimum pulse width of CK
      - bisection on the width of the high and of the low phase at 50 ps edges, with capture of 0, 1 and 0 as the criterion; Liberty carries the passing end plus 12 %, because ``signoff run`` judges a pulse whose edges take part of its width with a waveform of its own
    * - maximum CK transition
@@ -51,7 +51,7 @@ What is measured
 
 The divide-by-2/3 cells have no reset, so every run sets the stored state by ``.ic`` on the nets that hold it while CK is low (C1 = !Q1, C2 = !Q2 and Q in yadek_div23pt_1, Q1B, Z2 and Q in yadek_div23hd_1). The tables start in state 10, the one state in which the mode pin decides the next one, and take each entry as the slower of the two modes.
 
-The setup and hold of the mode pin (DC or MC) are found by bisection on the time of its change against the rising edge of CK, with Q required to follow the model within 10 % of a rail after every edge, and, wherever the model keeps Q, never to move by half its swing. A push-out criterion has nothing to measure here, because a late mode change gives a wrong or missing edge. Each run starts in the power-up state 00 that the start nets of ``signoff/yadek.toml`` give, and two lead-in edges take the cell to state 10. The lead-in edges and the judged edge come at a 4 ns period, so that the stacks' inner nodes leak through a 2 ns CK low phase, and two more edges follow at 2 ns; Q is judged over all five, with a 1 fF load and a 2 ps largest step. A violation shows as a runt pulse on Q, which a state set by ``.ic`` alone and a 6 fF load both hide: from such a start the DC hold of yadek_div23pt_1 rising came out at -10.2 ps at typ_1p20V_25C, where the cell fails at -4.9 ps after a clocked lead-in.
+The setup and hold of the mode pin (DC or MC) are found by bisection on the time of its change against the rising edge of CK, with Q required to follow the model within 10 % of a rail after every edge, and, wherever the model keeps Q, never to move by half its swing. A push-out criterion has nothing to measure here, because a late mode change gives a wrong or missing edge. Each run starts in the power-up state 00 that the start nets of ``signoff/yadek.toml`` give, and two lead-in edges take the cell to state 10. The lead-in edges and the judged edge come at a 4 ns period, so that the stacks' inner nodes leak through a 2 ns CK low phase, and two more edges follow at 2 ns; Q is judged over all five, with a 1 fF load and a 10 ps largest step. A violation shows as a runt pulse on Q, which a state set by ``.ic`` alone and a 6 fF load both hide: from such a start the DC hold of yadek_div23pt_1 rising came out at -10.2 ps at typ_1p20V_25C, where the cell fails at -4.9 ps after a clocked lead-in.
 
 A setup is bisected from two starts and Liberty takes the later: with the mode pin at its old level through the lead-in (steady), and with the pin at its new level through the lead-in and at its old level only from the middle of the low phase before the judged edge (pulse). In the pulse start the first stage of DFF2 has had little time at the old level, and in yadek_div23hd_1 that made the setup of MC falling 5 ps longer at typ_1p20V_25C. In yadek_div23hd_1 every setup and hold also runs from DFF1's gated nodes (VV, N1 and X1) at 0 V by ``.ic``, as after a long divide-by-2, while the steady and pulse starts set VV to VDD; without either ``.ic`` the operating point with MC = 1 already drains VV to 0 V. Both ends of every bracket are tried first, and a bracket that holds no fail, or no pass, stops the characterisation (``tests/test_characterise.py`` holds such a bracket and checks the start, lead-in and load of each run).
 
@@ -62,7 +62,7 @@ The clock buffer's output transition into four flip-flop CK pins, at its slowest
 Results
 -------
 
-From ``make views`` on the commit that added yadek_div23hd_1, with 8 workers: 725 ngspice runs (yadek_dfftspc_1 and yadek_dffetspc_1 73 each, yadek_buf_4 7, yadek_div23pt_1 83 at typ_1p20V_25C and 85 at slow_1p08V_125C, yadek_div23hd_1 125 and 126) in 7.3 minutes of wall time and 53.1 minutes of processor time, within the budget of 1,500 runs. The table below holds the first two cells; ``doc/cells.rst`` gives every cell. Delays are at the middle of the tables (0.04 ns input transition, 6 fF load for the flip-flop and 12 fF for the buffer).
+From ``make views`` on the commit that added the gates and the tie cell, with 3 workers: 789 ngspice runs (yadek_dfftspc_1 and yadek_dffetspc_1 73 each, yadek_buf_4 and yadek_inv_1 7 each, yadek_nand2_1 and yadek_nor2_1 12 each, yadek_tie_1 1, yadek_div23pt_1 83 at typ_1p20V_25C and 85 at slow_1p08V_125C, yadek_div23hd_1 125 and 126) in 7.1 minutes of wall time and 20.6 minutes of processor time, within the budget of 1,500 runs. The table below holds the first two cells; ``doc/cells.rst`` gives every cell. Delays are at the middle of the tables (0.04 ns input transition, 6 fF load for the flip-flop and 12 fF for the buffer).
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ From ``make views`` on the commit that added yadek_div23hd_1, with 8 workers: 72
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - yadek_dfftspc_1 CK to Q, rise / fall (ps)
-     - 105.3 / 127.8
+     - 105.3 / 127.9
      - 160.9 / 199.7
    * - yadek_dfftspc_1 setup of D rising / falling (ps)
      - 55.5 / 74.6
@@ -92,13 +92,13 @@ From ``make views`` on the commit that added yadek_div23hd_1, with 8 workers: 72
      - 13.1
      - 10.6
    * - yadek_buf_4 A to X, rise / fall (ps)
-     - 65.9 / 64.9
+     - 66.0 / 65.0
      - 96.5 / 93.7
    * - yadek_buf_4 capacitance of A (fF)
      - 5.35
      - 5.16
    * - yadek_buf_4 into four CK pins, slowest transition (ps)
-     - 31.8
+     - 31.9
      - 44.7
 
 The flip-flop still captures with a 5 ns CK edge at both corners, so its maximum CK transition is the slowest edge tried rather than a measured limit. Its leakage depends on what its dynamic nodes hold. Three states of each corner come from the transient, and one of them (CK high, D low, Q high) reads -63 pW at typ_1p20V_25C and -151 pW at slow_1p08V_125C, because a node left above VDD by the fall of D is still discharging into the supply during the measurement.
@@ -133,7 +133,7 @@ The E-TSPC stages are ratioed, so yadek_dffetspc_1 and yadek_div23pt_1 draw a st
      - 0.003
      - 0.001
 
-The energy of a Q rise plus a Q fall of yadek_dffetspc_1 at the middle of its tables is 6.8 fJ at typ_1p20V_25C and 5.8 fJ at slow_1p08V_125C, against a baseline copy that ends in the same state. ``signoff run`` measures the same sum again in its arcs check, from the supply charge over a window that begins some 60 to 90 ps before the clock edge, less the static current at the end of the window over the whole window. For this cell that subtraction takes the current of the state after the edge over the part of the window before it, where another state's current flows: at typ_1p20V_25C, 10 ps and 1 fF, the check measured 2.99 fJ where the table gives 6.5 fJ, and passed it. A static current taken from before the edge, which the flip-flops' tables used before the baseline copy, gave -16.3 fJ there and failed the check.
+The energy of a Q rise plus a Q fall of yadek_dffetspc_1 at the middle of its tables is 7.0 fJ at typ_1p20V_25C and 5.9 fJ at slow_1p08V_125C, against a baseline copy that ends in the same state. ``signoff run`` measures the same sum again in its arcs check, from the supply charge over a window that begins some 60 to 90 ps before the clock edge, less the static current at the end of the window over the whole window. For this cell that subtraction takes the current of the state after the edge over the part of the window before it, where another state's current flows: at typ_1p20V_25C, 10 ps and 1 fF, the check once measured 2.99 fJ where the table gave 6.5 fJ (6.6 fJ now), and passed it. A static current taken from before the edge, which the flip-flops' tables used before the baseline copy, gave -16.3 fJ there and failed the check.
 
 Stage 3 of a ratioed flip-flop holds its nMOS on CK at the narrowest width that the generator's contact column allows (0.30 um), which sets the 110 uA. While the clock runs, each state lasts half a period, so this current is part of the energy an input cycle that ``doc/cells.rst`` gives.
 
@@ -144,14 +144,14 @@ Checks of the characteriser
 
 * the flip-flop's CK to Q rise and fall at the middle of the typical table, against a deck driven by PULSE sources and measured by ``.measure`` at a 0.1 ps step (within 3 %; the two edges differ by 20 %, so a swapped edge shows);
 * the buffer's input capacitance, against the small-signal capacitance at 1 MHz averaged over 25 DC levels of A (within 15 %);
-* the toggle limit of the specification bench at typ_1p20V_25C, found at a 1 ps step, against runs at a 0.25 ps step 5 % below it (the flip-flop divides) and 5 % above it (it does not);
+* the toggle limit of the specification bench at typ_1p20V_25C, found at a 5 ps largest step, against runs at a 0.25 ps step 5 % below it (the flip-flop divides) and 5 % above it (it does not);
 * the E-TSPC flip-flop's energy of a Q rise plus a Q fall at 10 ps and 24 fF at slow_1p08V_125C, against a deck of PULSE sources with its own event and baseline copies at a 0.5 ps step (within 2 fJ or 10 %; the two events have opposite signs, so a swapped edge or a lost baseline shows): -11.09 fJ against the table's -11.09 fJ on the run that added the test;
 * the header divider's charge through the header (in divide-by-3) and through the clamp (while it drains the virtual supply after MC rises), measured by the benches' 0 V sources inside the cell, against a run in which the header and the clamp draw from supplies of their own (within 2 %).
 
 Specification benches
 ---------------------
 
-``python3 -m yadek.benches`` runs the benches that ``signoff run`` calls for the specification rows, with the corner's header and the cell's netlist from ``signoff`` and the clock buffer's netlist from ``signoff extract``. The toggle searches take a 1 ps largest step, but for the run at the bracket's low end, the longest of a search, which only has to pass and gives the delays of equation (1); it takes 2 ps. The benches that sample levels or integrate charge (``switched``, ``clamp``, ``mode_change``, ``divider_energy`` and the header share) take 2 ps, and ``startup``, which counts cycles, 4 ps.
+``python3 -m yadek.benches`` runs the benches that ``signoff run`` calls for the specification rows, with the corner's header and the cell's netlist from ``signoff`` and the clock buffer's netlist from ``signoff extract``. The toggle searches take a 5 ps largest step, but for the run at the bracket's low end, which gives the delays of equation (1) and takes 2 ps. Against searches at 1 ps, every toggle limit came out the same but one, the divide-by-2 limit of yadek_div23pt_1 at typ_1p20V_25C, one bisection step (1.4 %) lower. The benches that sample levels or integrate charge (``switched``, ``clamp``, ``mode_change``, ``divider_energy`` and the header share) take 2 ps, and ``startup``, which counts cycles, 10 ps, at which all of its 64 counts equal those at 4 ps.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +161,7 @@ Specification benches
      - prints
    * - ``toggle_tspc``
      - yadek_dfftspc_1 with QN on D, Q loaded by the CK pin of a second one, CK from an ideal 20 ps clock through two yadek_buf_4; a run passes when, after 16 cycles of settling, each of 16 clock periods holds exactly one output crossing and the output reaches both rails within 10 %
-     - ``fmax_ghz`` (bisection of 8 steps on a logarithmic scale between 0.5 and 16 GHz, 1 ps step), ``eq1_ghz`` (1 / (2 max(tpLH, tpHL)) from the 0.5 GHz run), ``tplh_ps``, ``tphl_ps``
+     - ``fmax_ghz`` (bisection of 8 steps on a logarithmic scale between 0.5 and 16 GHz, 5 ps largest step), ``eq1_ghz`` (1 / (2 max(tpLH, tpHL)) from the 0.5 GHz run), ``tplh_ps``, ``tphl_ps``
    * - ``lowfreq``
      - the same set-up at 20, 10, 5 and 2 MHz, 2 cycles of settling and 4 judged, 5 ns largest step, for both flip-flops and both dividers in both modes
      - ``fmin_mhz``, the lowest frequency of the list reached before the first failure (twice 20 MHz if 20 MHz fails), over every cell and mode

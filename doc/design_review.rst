@@ -24,12 +24,12 @@ Design review of the first-release plan
      - Two tap cells at one x in rows sharing VSS leave their pSD islands 0.30 apart, under pSD.b.
      - high
      - The island stays 0.16 above the bottom edge.
-     - ``signoff run`` abutment, which places the tap cell against itself across VSS. The routed block's DRC is pending (``review:6``).
+     - ``signoff run`` abutment, which places the tap cell against itself across VSS; ``signoff run`` routed, whose DRC covers the divide-by-8/9 block, where every row's tap stands at the same x (``doc/block.rst``).
    * - 3
      - The block was routed before its cells had layouts, and GDS is never committed.
      - high
      - Every cell is laid out first; ``make`` builds the GDS from the sources.
-     - ``.ci/run`` on a clean clone builds every cell before the sign-off. The routed block is pending (``review:3``).
+     - ``.ci/run`` on a clean clone, which builds and extracts every cell, then routes the block from those GDS files (``make block``) before ``signoff run`` routed.
    * - 4
      - The header divider in divide-by-2 cannot follow Q1+ = Q2.
      - high
@@ -44,7 +44,7 @@ Design review of the first-release plan
      - The block used no yadek_inv_1, so the routed check could not pass.
      - medium
      - The clock input passes yadek_inv_1 before yadek_buf_4.
-     - Pending (``review:6``, ``yadek:routed``).
+     - ``signoff run`` routed, which requires every row cell in the block; ``block/div89/kept.py`` fails the flow when an instance of ``div89.v`` is missing from the routed netlist (``tests/test_block.py``).
    * - 7
      - Benches at two corners and the study repeating them came to about 80 minutes of CI on two cores.
      - high
@@ -59,12 +59,12 @@ Design review of the first-release plan
      - In a block, the facing row closes the tap cell's notch into a pSD hole of at most 0.17 um2, under pSD.l.
      - high
      - The plan widened the notch to 0.36 by 0.70. The project goes further: a notch open to the top edge leaves a 0.14 um pSD neck against a facing tap two sites along, so the tap cell has a closed hole of 0.82 x 0.42 um (0.34 um2) instead.
-     - ``signoff run`` abutment of the tap cell with itself across VDD; ``tests/test_layout.py`` checks the hole's area in the written GDS. The routed block's DRC is pending (``review:6``).
+     - ``signoff run`` abutment of the tap cell with itself across VDD; ``tests/test_layout.py`` checks the hole's area in the written GDS; ``signoff run`` routed, whose DRC covers the block's taps stacked across VDD and VSS.
    * - 10
      - One 0.40 um rail serves two rows; the 8/9 block draws about 0.72 mA.
      - medium
      - Power straps at a pitch set from the measured supply current.
-     - Pending (``review:10``).
+     - ``make block-supply``, which ``make test`` runs: the supply current of each instance at 2.5 GHz (``block/div89/supply.py``), and every Metal1 rail segment of the routed block against 0.2 mA (``block/div89/rails.py``, which fails above it). The figures are in ``doc/block.rst``; ``tests/test_block.py`` tests the segment sums and ``tests/simulation/test_block_supply.py`` compares one instance's current with a second simulation. The currents come from the cells' extracted netlists joined by ideal wires; the 8/9 bench on the routed block's extraction is pending (``yadek:spec:div89_*``).
    * - 11
      - A deck exited non-zero on any finding, so ``make`` stopped on the kit's cells.
      - high

@@ -121,6 +121,29 @@ The clock buffer
 
 ``yadek_buf_4`` drives the clock of the benches and of the divide-by-8/9 block. Its input stage has two fingers (nMOS 2 x 0.56, pMOS 1.03 + 0.97) around the internal node Y, and its output stage four (nMOS 2.70, pMOS 3.98 in all). Y leaves its column in Metal1 over the second input finger and reaches the four joined output gates on the upper lane, so no lane passes a gate that runs through both strips. A signal contact column keeps its Metal1 M1_b clear of the rails only up to 0.63 um of nMOS (one cut) and 0.97 um of pMOS (two cuts), so the gate beside each Y and X column is that wide or less. Into the CK pins of four extracted yadek_dfftspc_1, with a 40 ps input ramp, the rise and fall delays are 58.6 and 58.7 ps at typ_1p20V_25C and 88.4 and 86.8 ps at slow_1p08V_125C (ngspice on the netlists from ``signoff extract``, a scratch testbench that is not committed); a first version with a one-finger input stage skewed the duty cycle by about 33 ps a buffer and was redrawn.
 
+The gates and the tie cell
+-------------------------
+
+.. figure:: figures/yadek_inv_1.png
+
+   yadek_inv_1, 3 sites (1.44 x 2.94 um, 4.23 um2). Made by ``make figures`` from the GDS that ``make cells`` writes.
+
+.. figure:: figures/yadek_nand2_1.png
+
+   yadek_nand2_1, 4 sites (1.92 x 2.94 um, 5.64 um2).
+
+.. figure:: figures/yadek_nor2_1.png
+
+   yadek_nor2_1, 4 sites (1.92 x 2.94 um, 5.64 um2).
+
+.. figure:: figures/yadek_tie_1.png
+
+   yadek_tie_1, 3 sites (1.44 x 2.94 um, 4.23 um2).
+
+Every device of the gates is 0.63 um (nMOS) or 0.97 um (pMOS) wide, the widest that a signal contact column beside the gate allows while its Metal1 keeps M1_b from the rails (one cut in the nMOS strip, two in the pMOS strip). The series pair of each two-input gate shares one width, so yadek_nand2_1 pulls down through two 0.63 um nMOS in series and yadek_nor2_1 pulls up through two 0.97 um pMOS in series. The output Y lies on the third Metal2 track of each gate and the inputs on the first two, and each input's gate contact stands on the far side of its column from the output bar.
+
+``yadek_tie_1`` gives both levels in one cell. Its pMOS drives HI from VDD with LO on its gate, and its nMOS drives LO to VSS with HI on its gate, so neither gate is tied to a rail directly and each output is held by the other. The two split gates take their contacts at different heights in the gap, each in line with the output column that it joins. The kit needs two cells, sg13g2_tiehi and sg13g2_tielo, of 7.26 um2 each, for the same pair of levels (``doc/cells.rst`` compares the cells with the kit's).
+
 Divider floorplans
 ------------------
 

@@ -417,3 +417,54 @@ def test_setup_with_the_old_level_held_briefly(monkeypatch):
         assert mode_start == 0 and modes == [0] * 5
         assert crossings_[0] == pytest.approx(edge - cell.lead_period / 4)
     assert cell.starts_of("setup") == ("steady", "pulse") and cell.starts_of("hold") == ("steady",)
+
+
+def test_gate_arcs_hold_the_other_input_at_its_passing_level():
+    from yadek.characterise import Nand2, Nor2
+
+    nand, nor = Nand2("yadek_nand2_1", "typ_1p20V_25C"), Nor2("yadek_nor2_1", "typ_1p20V_25C")
+    assert nand.side_nodes("B", "a") == {"A": "side", "B": "a"} and nand.passing == 1
+    assert nor.side_nodes("A", "a") == {"A": "a", "B": "side"} and nor.passing == 0
+    tasks = [(job.task, job.args) for job in nand.jobs()]
+    assert ("table", ("A", 0)) in tasks and ("table", ("B", 4)) in tasks and len(tasks) == 12
+
+
+def test_gate_leakage_takes_every_input_state(monkeypatch):
+    from yadek.characterise import Nor2
+
+    cell = Nor2("yadek_nor2_1", "typ_1p20V_25C")
+    seen = {}
+
+    def simulate(task, body, commands, results):
+        seen["body"] = body
+        return {name: -1e-9 * (k + 1) for k, name in enumerate(results)}
+
+    monkeypatch.setattr(cell, "simulate", simulate)
+    states = cell.leakage()
+    assert [s["when"] for s in states] == ["!A&!B", "A&!B", "!A&B", "A&B"]
+    assert states[3]["value"] == pytest.approx(4e-9 * cell.vdd * 1e12)
+
+
+@pytest.mark.parametrize("hi, lo", [(1.2, 0.0), (1.0, 0.0), (1.2, 0.2)])
+def test_tie_levels_are_checked(monkeypatch, hi, lo):
+    from yadek.characterise import Tie
+
+    cell = Tie("yadek_tie_1", "typ_1p20V_25C")
+    monkeypatch.setattr(cell, "simulate", lambda *args: {"i0": -1e-12, "hi": hi, "lo": lo})
+    if hi > 0.9 * cell.vdd and lo < 0.1 * cell.vdd:
+        assert cell.leakage()[0]["value"] == pytest.approx(1.2)
+    else:
+        with pytest.raises(SimulationError, match="HI at"):
+            cell.leakage()
+
+
+def test_tie_liberty_has_constant_outputs_and_no_when():
+    from yadek.characterise import Tie
+
+    cell = Tie("yadek_tie_1", "typ_1p20V_25C")
+    data = cell.assemble({("leakage", ()): [{"when": "1", "value": 2.0}]})
+    text = write_library("typ_1p20V_25C", {"yadek_tie_1": data}, {"yadek_tie_1": 1.41})
+    library = parse(text)
+    pins = {p[1][0]: p[2]["function"] for c in library[3] if c[0] == "cell" for p in c[3] if p[0] == "pin"}
+    assert pins == {"HI": "1", "LO": "0"}
+    assert "when" not in text

@@ -10,9 +10,11 @@ from yadek.template import ROOT
 
 GHZ = 1e9
 LEVEL = 0.1
-TOGGLE = {"low": 0.5 * GHZ, "high": 16 * GHZ, "steps": 8, "settle": 16, "judged": 16, "step": 1e-12}
+TOGGLE = {"low": 0.5 * GHZ, "high": 16 * GHZ, "steps": 8, "settle": 16, "judged": 16, "step": 5e-12}
 LOWFREQ = {"list_mhz": [20, 10, 5, 2], "settle": 2, "judged": 4, "max_step": 5e-9}
-# the largest step of the benches that count cycles, levels or charge; the toggle searches keep 1 ps
+# The largest step of the benches that sample levels or integrate charge. The toggle searches take 5 ps,
+# which gave every limit of a 1 ps search but one, pass-transistor divide-by-2 at typ, one bisection step
+# lower.
 STEP = 2e-12
 DRIVER = "yadek_buf_4"
 LOAD = "yadek_dfftspc_1"
@@ -221,7 +223,7 @@ def toggle_run(setting, cell, frequency, tag, step=None):
 
 
 def low_end_step(frequency):
-    # the bracket's low end is the longest run of a search and only has to pass, so it takes the coarser step
+    # the bracket's low end gives the delays of equation (1), so it keeps the finer step
     return STEP if frequency == TOGGLE["low"] else TOGGLE["step"]
 
 
@@ -542,7 +544,7 @@ def toggle_divider(cell):
         header_share(setting, cell)
 
 
-STARTUP = {"states": 8, "seed": 20261220, "frequency": 1 * GHZ, "cycles": 16, "step": 4e-12}
+STARTUP = {"states": 8, "seed": 20261220, "frequency": 1 * GHZ, "cycles": 16, "step": 10e-12}
 
 
 def inner_nets(netlist, cell):

@@ -28,6 +28,15 @@ CELLS = {
                                   ("MC", "input", "1 divides by 2, 0 by 3")],
                         "function": "TSPC divide-by-2/3 with a header on MC that stops DFF1 in divide-by-2",
                         "bench": "toggle_div23hd", "kind": "divider"},
+    "yadek_inv_1": {"ports": [("Y", "output", "Y = !A"), ("A", "input", "")], "function": "inverter",
+                    "kind": "gate"},
+    "yadek_nand2_1": {"ports": [("Y", "output", "Y = !(A & B)"), ("A", "input", ""), ("B", "input", "")],
+                      "function": "two-input NAND", "kind": "gate"},
+    "yadek_nor2_1": {"ports": [("Y", "output", "Y = !(A | B)"), ("A", "input", ""), ("B", "input", "")],
+                     "function": "two-input NOR", "kind": "gate"},
+    "yadek_tie_1": {"ports": [("HI", "output", "1"), ("LO", "output", "0")],
+                    "function": "tie cell, each output driven through a device whose gate the other holds",
+                    "kind": "tie"},
     "yadek_buf_4": {"ports": [("X", "output", "X = A"), ("A", "input", "")],
                     "function": "clock buffer", "kind": "buffer"},
 }
@@ -43,28 +52,34 @@ def at_point(slews, loads, table, point=POINT):
     return interpolate(slews, rows, point[0])
 
 
-def kit_delays(corner, cell="sg13g2_dfrbp_1", pin="Q", related="CLK"):
+def table_at_point(group):
+    slews = [float(v) for v in group[2]["index_1"][0].split(",")]
+    loads = [float(v) for v in group[2]["index_2"][0].split(",")]
+    values = [[float(v) for v in row.split(",")] for row in group[2]["values"]]
+    return at_point(slews, loads, values)
+
+
+def kit_figures(corner, cell, pin, related):
+    # area, delays at the point, and the internal energy of the arc at the point where the kit gives one
     path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LIBERTY.format(corner=corner)
     try:
         library = parse(path.read_text(), str(path))
     except (FileNotFoundError, LibertyError) as error:
         raise DatasheetError(f"the kit's Liberty cannot be read: {error}") from None
     for group in library[3]:
-        if group[0] == "cell" and group[1] == [cell]:
-            area = float(group[2]["area"])
-            for item in group[3]:
-                if item[0] == "pin" and item[1] == [pin]:
-                    for timing in item[3]:
-                        if timing[0] == "timing" and timing[2].get("related_pin") == related:
-                            tables = {t[0]: t for t in timing[3]}
-                            figures = {}
-                            for key in ("cell_rise", "cell_fall"):
-                                t = tables[key]
-                                slews = [float(v) for v in t[2]["index_1"][0].split(",")]
-                                loads = [float(v) for v in t[2]["index_2"][0].split(",")]
-                                values = [[float(v) for v in row.split(",")] for row in t[2]["values"]]
-                                figures[key] = at_point(slews, loads, values)
-                            return area, figures
+        if group[0] != "cell" or group[1] != [cell]:
+            continue
+        figures = {"area": float(group[2]["area"])}
+        for item in group[3]:
+            if item[0] != "pin" or item[1] != [pin]:
+                continue
+            for arc in item[3]:
+                if arc[0] in ("timing", "internal_power") and arc[2].get("related_pin") == related:
+                    for table_group in arc[3]:
+                        if table_group[0] in ("cell_rise", "cell_fall", "rise_power", "fall_power"):
+                            figures[table_group[0]] = table_at_point(table_group)
+        if related is None or "cell_rise" in figures:
+            return figures
     raise DatasheetError(f"the kit's Liberty at {corner} has no {cell} arc {related} to {pin}")
 
 
@@ -116,6 +131,8 @@ def document(results, areas, names):
         info = CELLS[name]
         lines += [name, "-" * len(name), "", f"{info['function']}, {areas[name]:.2f} um2.", ""]
         lines += table(["port", "direction", "meaning"], [list(p) for p in info["ports"]])
+        if info["kind"] == "tie":
+            continue
         rows = []
         for corner in CORNERS:
             delays = cell_delays(results, name, corner)
@@ -129,7 +146,7 @@ def document(results, areas, names):
                         f"{bench['div2_eq1_ghz']:.2f} / {bench['div3_eq1_ghz']:.2f}",
                         f"{bench['div2_energy_fj']:.1f} / {bench['div3_energy_fj']:.1f}"]
             rows.append(row)
-        related = "A" if info["kind"] == "buffer" else "CK"
+        related = "A" if info["kind"] in ("buffer", "gate") else "CK"
         header = ["corner", f"{related} to {info['ports'][0][0]} rise (ps)", f"fall (ps)"]
         if info["kind"] == "flop":
             header += ["toggle limit (GHz)", "equation (1) (GHz)", "energy per input cycle at 0.5 GHz (fJ)"]
@@ -154,15 +171,88 @@ def document(results, areas, names):
         lines += table(["corner", "mode", "A2 highest low (V)", "A2 lowest high (V)", "m2 lowest high (V)"], rows)
     if "yadek_div23hd_1" in names:
         lines += header_cell(results)
-    kit_rows = []
-    for corner in CORNERS:
-        area, figures = kit_delays(corner)
-        kit_rows.append([corner, f"{figures['cell_rise'] * 1000:.1f}", f"{figures['cell_fall'] * 1000:.1f}",
-                         f"{area:.2f}"])
-    lines += ["The kit's flip-flop", "-------------------", "",
-              "sg13g2_dfrbp_1 (a static flip-flop with reset), from the kit's Liberty at the same point:", ""]
-    lines += table(["corner", "CLK to Q rise (ps)", "fall (ps)", "area (um2)"], kit_rows)
+    lines += kit_comparison(results, areas, names)
     return "\n".join(lines).rstrip() + "\n"
+
+
+# each cell against the kit's cell of the same function; the flip-flops against its static flip-flop with reset
+KIT_CELLS = {
+    "yadek_dfftspc_1": ("sg13g2_dfrbp_1", "Q", "CLK"),
+    "yadek_dffetspc_1": ("sg13g2_dfrbp_1", "Q", "CLK"),
+    "yadek_inv_1": ("sg13g2_inv_1", "Y", "A"),
+    "yadek_nand2_1": ("sg13g2_nand2_1", "Y", "A"),
+    "yadek_nor2_1": ("sg13g2_nor2_1", "Y", "A"),
+    "yadek_buf_4": ("sg13g2_buf_4", "X", "A"),
+}
+KIT_TIES = ("sg13g2_tiehi", "sg13g2_tielo")
+
+
+def own_figures(results, name, corner, area):
+    data = results.get(f"{name}/{corner}")
+    if data is None:
+        raise DatasheetError(f"the characterisation results hold no {name} at {corner}")
+    figures = {"area": area, "leakage": sum(s["value"] for s in data["leakage"]) / len(data["leakage"])}
+    outputs = list(data["outputs"].values())
+    if outputs and outputs[0]["arcs"]:
+        arc = outputs[0]["arcs"][0]
+        for key, label in (("delay_rise", "cell_rise"), ("delay_fall", "cell_fall"), ("energy_rise", "rise_power"),
+                           ("energy_fall", "fall_power")):
+            figures[label] = at_point(data["slews"], data["loads"], arc[key])
+    return figures
+
+
+def kit_leakage(corner, cell):
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LIBERTY.format(corner=corner)
+    library = parse(path.read_text(), str(path))
+    for group in library[3]:
+        if group[0] == "cell" and group[1] == [cell]:
+            return float(group[2]["cell_leakage_power"])
+    raise DatasheetError(f"the kit's Liberty at {corner} has no {cell}")
+
+
+def comparison_row(corner, name, figures):
+    def value(key, scale, digits):
+        return f"{figures[key] * scale:.{digits}f}" if key in figures else "not given"
+
+    energy = (f"{(figures['rise_power'] + figures['fall_power']) * 1000:.1f}"
+              if "rise_power" in figures and "fall_power" in figures else "not given")
+    return [corner, name, f"{figures['area']:.2f}", value("cell_rise", 1000, 1), value("cell_fall", 1000, 1), energy,
+            leakage_nw(figures["leakage"])]
+
+
+def leakage_nw(picowatts):
+    value = picowatts / 1000
+    return f"{value:.0f}" if value >= 1000 else f"{value:.3g}"
+
+
+def kit_comparison(results, areas, names):
+    rows = []
+    for corner in CORNERS:
+        for name in names:
+            if name in KIT_CELLS:
+                kit, pin, related = KIT_CELLS[name]
+                rows.append(comparison_row(corner, name, own_figures(results, name, corner, areas[name])))
+                figures = kit_figures(corner, kit, pin, related)
+                figures["leakage"] = kit_leakage(corner, kit)
+                rows.append(comparison_row(corner, kit, figures))
+            elif name == "yadek_tie_1":
+                rows.append(comparison_row(corner, name, own_figures(results, name, corner, areas[name])))
+                for kit in KIT_TIES:
+                    figures = kit_figures(corner, kit, None, None)
+                    figures["leakage"] = kit_leakage(corner, kit)
+                    rows.append(comparison_row(corner, kit, figures))
+    lines = ["Against the kit's cells", "-----------------------", "",
+             "Each cell beside the kit's cell of the same function, from the kit's Liberty at the same point. The "
+             "flip-flops stand beside sg13g2_dfrbp_1, a static flip-flop with reset. Delays and energies are of the "
+             "arc from the first input (CK, A) to the first output. The energy is the internal energy of an output rise and an output "
+             "fall together, without the load's own charge; the two libraries divide it between the edges differently, "
+             "because the project's tables put the charge of the output's own capacitance on the rising edge. The "
+             "leakage is the mean of the Liberty states, and for the E-TSPC cells it is the static current of their "
+             "ratioed stages. The kit needs "
+             "two cells, sg13g2_tiehi and sg13g2_tielo, for what yadek_tie_1 gives.", ""]
+    lines += table(["corner", "cell", "area (um2)", "rise (ps)", "fall (ps)", "energy of a rise and a fall (fJ)",
+                    "leakage (nW)"], rows)
+    return lines
 
 
 def header_cell(results):

@@ -94,8 +94,8 @@ def cell_lines(name, data, area):
     leakage = data["leakage"]
     lines.append(f"    cell_leakage_power : {sum(s['value'] for s in leakage) / len(leakage):.5g};")
     for state in leakage:
-        lines += ["    leakage_power () {", f"      value : {state['value']:.5g};",
-                  f'      when : "{state["when"]}";', "    }"]
+        when = [f'      when : "{state["when"]}";'] if state["when"] else []
+        lines += ["    leakage_power () {", f"      value : {state['value']:.5g};", *when, "    }"]
     groups = data.get("ffs") or ([dict(data["ff"], variables="IQ,IQN")] if "ff" in data else [])
     for ff in groups:
         lines += [f"    ff ({ff['variables']}) {{", f'      clocked_on : "{ff["clocked_on"]}";',

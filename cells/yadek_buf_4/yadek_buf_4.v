@@ -5,6 +5,6 @@ module yadek_buf_4 (X, A);
   input A;
   assign X = A;
   specify
-    (A +=> X) = (0.0659, 0.0649);
+    (A +=> X) = (0.0660, 0.0650);
   endspecify
 endmodule

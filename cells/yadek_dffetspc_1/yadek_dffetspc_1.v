@@ -11,7 +11,7 @@ module yadek_dffetspc_1 (Q, QN, CK, D);
     $width(negedge CK, 0.0679);
     $setup(D, posedge CK, 0.0473);
     $hold(posedge CK, D, 0.0445);
-    (posedge CK => (Q : D)) = (0.0919, 0.2006);
+    (posedge CK => (Q : D)) = (0.0919, 0.2005);
     (posedge CK => (QN : D)) = (0.3102, 0.1609);
   endspecify
 endmodule

@@ -12,6 +12,6 @@ module yadek_dfftspc_1 (Q, QN, CK, D);
     $setup(D, posedge CK, 0.0746);
     $hold(posedge CK, D, 0.0363);
     (posedge CK => (Q : D)) = (0.1053, 0.1278);
-    (posedge CK => (QN : D)) = (0.2028, 0.1757);
+    (posedge CK => (QN : D)) = (0.2029, 0.1757);
   endspecify
 endmodule

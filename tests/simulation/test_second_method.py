@@ -94,7 +94,7 @@ def test_input_capacitance_against_an_ac_sweep(tmp_path):
 
 
 def test_toggle_limit_at_a_finer_time_step(tmp_path, monkeypatch):
-    # the bench's limit at typ_1p20V_25C, found at a 1 ps step, holds at 0.25 ps: 5 % below it the
+    # the bench's limit at typ_1p20V_25C, found at a 5 ps largest step, holds at 0.25 ps: 5 % below it the
     # flip-flop divides and 5 % above it does not
     report = json.loads((BUILD / "signoff" / "yadek" / "report.json").read_text())
     fmax = report["figures"]["spec.toggle_tspc_typ"] * 1e9

@@ -1,0 +1,11 @@
+module block_kept (CK, Y);
+  input CK;
+  output Y;
+
+  wire ck_n, tie_hi, tie_lo;
+
+  yadek_inv_1 clock_inv (.Y(ck_n), .A(CK));
+  yadek_buf_4 clock_buf (.X(Y), .A(ck_n));
+  yadek_tie_1 tie (.HI(tie_hi), .LO(tie_lo));
+  yadek_nand2_1 spare_nand (.Y(), .A(tie_hi), .B(tie_lo));
+endmodule
