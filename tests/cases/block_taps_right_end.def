@@ -1,0 +1,12 @@
+# tap centre 19.20 um from the right row end
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN block_taps_right_end ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 86400 29400 ) ;
+ROW ROW_0 yadek7t 4800 5880 N DO 60 BY 1 STEP 480 0 ;
+COMPONENTS 1 ;
+    - TAP_0 yadek_tap_1 + FIXED ( 13680 5880 ) N ;
+END COMPONENTS
+END DESIGN
