@@ -134,98 +134,15 @@ def characterise(names, corners, workers=None, log=print):
     return data, runs
 
 
-class Buffer(Cell):
-    # one input, one output that follows it: X = A
-    loads = [0.002, 0.006, 0.012, 0.024, 0.048]
-    sense = "positive_unate"
-    function = "A"
-
-    def jobs(self):
-        jobs = [Job(self.name, self.corner.name, "table", (i,)) for i in range(len(SLEWS))]
-        return jobs + [Job(self.name, self.corner.name, task) for task in ("capacitance", "leakage")]
-
-    def instance(self, index, output, input_node):
-        ordered = {"X": output, "A": input_node, "VDD": f"vdd{index}", "VSS": "0"}
-        return f"X{index} {' '.join(ordered[p] for p in ('X', 'A', 'VDD', 'VSS'))} {self.name}\n"
-
-    def table(self, index):
-        slew = SLEWS[index]
-        rise_at, fall_at, stop = 0.2 * NS, 1.2 * NS, 2.2 * NS
-        vdd = self.vdd
-        body = waveform("A", "a", 0, [(rise_at, slew), (fall_at, slew)], vdd)
-        commands = [tran(stop, TABLE_STEP)]
-        results = []
-        for j, load in enumerate(self.loads):
-            body += f"VDD{j} vdd{j} 0 {{vdd}}\n" + self.instance(j, f"x{j}", "a") + f"C{j} x{j} 0 {load}p\n"
-            commands += [
-                f"meas tran dr{j} trig v(a) val={vdd / 2} rise=1 targ v(x{j}) val={vdd / 2} rise=1",
-                f"meas tran df{j} trig v(a) val={vdd / 2} fall=1 targ v(x{j}) val={vdd / 2} fall=1",
-                f"meas tran tr{j} trig v(x{j}) val={0.2 * vdd} rise=1 targ v(x{j}) val={0.8 * vdd} rise=1",
-                f"meas tran tf{j} trig v(x{j}) val={0.8 * vdd} fall=1 targ v(x{j}) val={0.2 * vdd} fall=1",
-                f"meas tran leak{j} avg i(vdd{j}) from={rise_at - 0.1 * NS} to={rise_at}",
-                f"meas tran qr{j} integ i(vdd{j}) from={rise_at} to={fall_at}",
-                f"meas tran qf{j} integ i(vdd{j}) from={fall_at} to={stop}",
-            ]
-            results += [f"{k}{j}" for k in ("dr", "df", "tr", "tf", "leak", "qr", "qf")]
-        values = self.simulate(f"table_{index}", body, commands, results)
-        rows = {"delay_rise": [], "delay_fall": [], "transition_rise": [], "transition_fall": [],
-                "energy_rise": [], "energy_fall": []}
-        for j, load in enumerate(self.loads):
-            leak = -values[f"leak{j}"]
-            rise_charge = -values[f"qr{j}"] - leak * (fall_at - rise_at)
-            fall_charge = -values[f"qf{j}"] - leak * (stop - fall_at)
-            rows["delay_rise"].append(values[f"dr{j}"] / NS)
-            rows["delay_fall"].append(values[f"df{j}"] / NS)
-            rows["transition_rise"].append(values[f"tr{j}"] / NS)
-            rows["transition_fall"].append(values[f"tf{j}"] / NS)
-            # pJ, less the load's C V^2 where the supply charges it
-            rows["energy_rise"].append((rise_charge * vdd - load * PF * vdd ** 2) / PF)
-            rows["energy_fall"].append(fall_charge * vdd / PF)
-        return rows
-
-    def capacitance(self):
-        slew, rise_at, fall_at, stop = 0.04, 0.2 * NS, 1.2 * NS, 2.2 * NS
-        body = waveform("SRC", "src", 0, [(rise_at, slew), (fall_at, slew)], self.vdd)
-        body += "VSENSE src a 0\nVDD0 vdd0 0 {vdd}\n" + self.instance(0, "x0", "a")
-        commands = [tran(stop), f"meas tran qrise integ i(vsense) from={rise_at} to={fall_at}",
-                    f"meas tran qfall integ i(vsense) from={fall_at} to={stop}"]
-        values = self.simulate("capacitance", body, commands, ["qrise", "qfall"])
-        rise = abs(values["qrise"]) / self.vdd / PF
-        fall = abs(values["qfall"]) / self.vdd / PF
-        return {"A": {"rise": rise, "fall": fall}}
-
-    def leakage(self):
-        # the DC operating point in each input state
-        body = ""
-        commands = ["op"]
-        states = [0, 1]
-        for j, level in enumerate(states):
-            body += f"VIN{j} in{j} 0 {level * self.vdd}\nVDD{j} vdd{j} 0 {{vdd}}\n" + self.instance(j, f"x{j}", f"in{j}")
-            commands.append(f"let i{j} = i(vdd{j})")
-        values = self.simulate("leakage", body, commands, [f"i{j}" for j in range(len(states))])
-        # pW
-        return [{"when": "A" if level else "!A", "value": -values[f"i{j}"] * self.vdd * 1e12}
-                for j, level in enumerate(states)]
-
-    def assemble(self, results):
-        tables = [results[("table", (i,))] for i in range(len(SLEWS))]
-        arc = {key: [row[key] for row in tables] for key in tables[0]}
-        leakage = results[("leakage", ())]
-        return {
-            "kind": "buffer", "slews": SLEWS, "loads": self.loads,
-            "inputs": {"A": results[("capacitance", ())]["A"]},
-            "outputs": {"X": {"function": self.function,
-                              "arcs": [dict(arc, related="A", type="combinational", sense=self.sense)]}},
-            "leakage": leakage,
-        }
-
-
 class Gate(Cell):
-    # a static inverting gate, Y from its inputs; each input's arc is taken with the others at the level
+    # a static gate, its output from its inputs; each input's arc is taken with the others at the level
     # that lets it through
     loads = [0.001, 0.003, 0.006, 0.012, 0.024]
     inputs = ["A"]
+    output = "Y"
     function = "!A"
+    kind = "gate"
+    inverting = True
     passing = 1
 
     def jobs(self):
@@ -246,23 +163,25 @@ class Gate(Cell):
         body += f"VSIDE side 0 {self.passing * vdd}\n"
         commands = [tran(stop, TABLE_STEP)]
         results = []
+        # an inverting output falls after the input rises, a following one rises
+        first, second = ("fall", "rise") if self.inverting else ("rise", "fall")
         for j, load in enumerate(self.loads):
             body += f"VDD{j} vdd{j} 0 {{vdd}}\n" + self.instance(j, f"y{j}", self.side_nodes(pin, "a")) + f"C{j} y{j} 0 {load}p\n"
-            # the output falls after the input rises
             commands += [
-                f"meas tran df{j} trig v(a) val={vdd / 2} rise=1 targ v(y{j}) val={vdd / 2} fall=1",
-                f"meas tran dr{j} trig v(a) val={vdd / 2} fall=1 targ v(y{j}) val={vdd / 2} rise=1",
+                f"meas tran d{first[0]}{j} trig v(a) val={vdd / 2} rise=1 targ v(y{j}) val={vdd / 2} {first}=1",
+                f"meas tran d{second[0]}{j} trig v(a) val={vdd / 2} fall=1 targ v(y{j}) val={vdd / 2} {second}=1",
                 f"meas tran tf{j} trig v(y{j}) val={0.8 * vdd} fall=1 targ v(y{j}) val={0.2 * vdd} fall=1",
                 f"meas tran tr{j} trig v(y{j}) val={0.2 * vdd} rise=1 targ v(y{j}) val={0.8 * vdd} rise=1",
                 f"meas tran leak{j} avg i(vdd{j}) from={rise_at - 0.1 * NS} to={rise_at}",
-                f"meas tran qf{j} integ i(vdd{j}) from={rise_at} to={fall_at}",
-                f"meas tran qr{j} integ i(vdd{j}) from={fall_at} to={stop}",
+                f"meas tran q{first[0]}{j} integ i(vdd{j}) from={rise_at} to={fall_at}",
+                f"meas tran q{second[0]}{j} integ i(vdd{j}) from={fall_at} to={stop}",
             ]
             results += [f"{k}{j}" for k in ("dr", "df", "tr", "tf", "leak", "qr", "qf")]
         values = self.simulate(f"table_{pin}_{index}", body, commands, results)
         rows = {key: [] for key in ("delay_rise", "delay_fall", "transition_rise", "transition_fall",
                                     "energy_rise", "energy_fall")}
         for j, load in enumerate(self.loads):
+            # both windows last 1 ns; the supply charges the load where the output rises
             leak = -values[f"leak{j}"]
             rise_charge = -values[f"qr{j}"] - leak * (stop - fall_at)
             fall_charge = -values[f"qf{j}"] - leak * (fall_at - rise_at)
@@ -309,13 +228,23 @@ class Gate(Cell):
         for pin in self.inputs:
             tables = [results[("table", (pin, i))] for i in range(len(SLEWS))]
             arc = {key: [row[key] for row in tables] for key in tables[0]}
-            arcs.append(dict(arc, related=pin, type="combinational", sense="negative_unate"))
+            arcs.append(dict(arc, related=pin, type="combinational",
+                             sense="negative_unate" if self.inverting else "positive_unate"))
         return {
-            "kind": "gate", "slews": SLEWS, "loads": self.loads,
+            "kind": self.kind, "slews": SLEWS, "loads": self.loads,
             "inputs": results[("capacitance", ())],
-            "outputs": {"Y": {"function": self.function, "arcs": arcs}},
+            "outputs": {self.output: {"function": self.function, "arcs": arcs}},
             "leakage": results[("leakage", ())],
         }
+
+
+class Buffer(Gate):
+    # one input, one output that follows it: X = A
+    loads = [0.002, 0.006, 0.012, 0.024, 0.048]
+    output = "X"
+    function = "A"
+    kind = "buffer"
+    inverting = False
 
 
 class Nand2(Gate):
