@@ -214,7 +214,7 @@ Results
 
 ``make block NUM_CORES=3`` runs the flow to ``build/block/6_final.odb`` and ``build/block/6_final.gds`` (OpenROAD-flow-scripts' ``finish`` target from ``$FLOW_HOME``, with its work folder in ``build/block/work``), checks the final netlist, and copies the results with ``6_final.def`` and ``6_final.v`` to ``build/block``. The placement and the detailed router's seed (``OR_SEED = 1``) are fixed, and two runs gave the same routed database. Nothing under ``build/`` is committed.
 
-The figures below come from one run of ``make block NUM_CORES=3``, whose logs are in ``build/block/work/logs/yadek/div89/base``. The run read the LEF and Liberty of all eleven cells, those of ``yadek_inv_1``, ``yadek_nand2_1``, ``yadek_nor2_1`` and ``yadek_tie_1`` before they were committed.
+The figures below come from one run of ``make block NUM_CORES=3``, whose logs are in ``build/block/work/logs/yadek/div89/base``. That run read the Liberty of the inverter, NAND2, NOR2 and tie cell before they were committed. The flow of ``make test`` on the commit that added them, with the Liberty characterised again at the 10 ps step, wrote the same ``6_final.def``.
 
 .. list-table::
    :header-rows: 1
