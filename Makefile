@@ -80,13 +80,26 @@ figures: $(FIGURES)
 doc/figures/%.png: $(BUILD)/gds/%.gds yadek/picture.py
 	klayout -zz -r yadek/picture.py -rd gds=$< -rd png=$@ -rd width=1400
 
-# the pin-access deck on the library; exits non-zero on a finding
+# the three decks on the library; each runs, and the target fails if any flags something or cannot run.
+# The tap and fill cells hold no transistors, which the floating-node and header-tap decks refuse.
+LOGIC_CELLS := $(filter-out yadek_tap_1 yadek_fill_1,$(CELLS))
+LOGIC_GDS := $(call joined,$(LOGIC_CELLS:%=$(BUILD)/gds/%.gds))
+LOGIC_SPICE := $(call joined,$(foreach c,$(LOGIC_CELLS),cells/$(c)/$(c).spice))
+
 decks: cells
+	status=0; \
 	klayout -b -r decks/pin_access.py -rd gds=$(call joined,$(CELLS:%=$(BUILD)/gds/%.gds)) \
 	    -rd lef=$(call joined,$(CELLS:%=$(BUILD)/lef/%.lef)) -rd template=tech/yadek7t.toml \
-	    -rd report=$(BUILD)/decks/pin_access.lyrdb -rd text=$(BUILD)/decks/pin_access.txt
+	    -rd report=$(BUILD)/decks/pin_access.lyrdb -rd text=$(BUILD)/decks/pin_access.txt || status=1; \
+	klayout -b -r decks/floating_nodes.py -rd gds=$(LOGIC_GDS) -rd template=tech/yadek7t.toml -rd modes=cells \
+	    -rd spice=$(LOGIC_SPICE) -rd report=$(BUILD)/decks/floating_nodes.lyrdb \
+	    -rd text=$(BUILD)/decks/floating_nodes.txt || status=1; \
+	klayout -b -r decks/header_taps.py -rd gds=$(LOGIC_GDS) -rd template=tech/yadek7t.toml \
+	    -rd spice=$(LOGIC_SPICE) -rd report=$(BUILD)/decks/header_taps.lyrdb \
+	    -rd text=$(BUILD)/decks/header_taps.txt || status=1; \
+	exit $$status
 
-# the decks on the kit's sg13g2_stdcell at both track offsets; findings are accepted, a deck that cannot run is not
+# the three decks on the kit's sg13g2_stdcell; findings are accepted, a deck that cannot run is not
 kit-findings:
 	$(PYTHON) -m yadek.kit_findings --gds $(KIT_CELLS)/gds/sg13g2_stdcell.gds --lef $(KIT_CELLS)/lef/sg13g2_stdcell.lef \
 	    --techlef $(KIT_CELLS)/lef/sg13g2_tech.lef --out doc/kit_findings.rst

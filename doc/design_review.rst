@@ -38,8 +38,8 @@ Design review of the first-release plan
    * - 5
      - The floating-node deck counted a gate of unknown level as conducting, so the removed-clamp fault could never fail.
      - high
-     - Two-valued switch-level evaluation with charge retention from 8 fixed start states.
-     - Pending (``review:5``): the deck is not written yet.
+     - Two-valued switch-level evaluation with charge retention from 8 fixed start states. The deck flags a node that some whole clock cycle of the last four leaves joined to neither supply, which is stricter than a node that never reaches a supply: without its clamp, X1 of yadek_div23hd_1 is still pulled down in every other divide-by-2 cycle, while Q = 1, so the looser reading could not catch the removed clamp either.
+     - The ``removed_clamp`` fault of ``signoff run`` (the deck flags ``div2 X1 FLOATING`` on the patched cell); ``tests/test_floating_nodes.py`` holds a TSPC stage restored every cycle (not flagged), a gated stage with no clamp (flagged) and a gated stage with its clamp (not flagged); ``make decks`` reports no FLOATING node on the library, and ``make kit-findings`` none on sg13g2_stdcell.
    * - 6
      - The block used no yadek_inv_1, so the routed check could not pass.
      - medium
@@ -69,7 +69,7 @@ Design review of the first-release plan
      - A deck exited non-zero on any finding, so ``make`` stopped on the kit's cells.
      - high
      - Decks exit 0, 1 or 2; ``make kit-findings`` accepts 1.
-     - ``tests/test_pin_access.py`` runs the pin-access deck to each exit status (0 on a clean cell, 1 on an off-track pin, 2 on a garbled GDS, a missing LEF, a missing template and the kit name nokit). ``make kit-findings`` accepts the kit's findings, and ``make test`` runs the deck on sg13g2_stdcell again and compares it with ``doc/kit_findings.rst``. The floating-node and header-tap decks take the same exit statuses when they are written.
+     - ``tests/test_pin_access.py`` runs the pin-access deck to each exit status (0 on a clean cell, 1 on an off-track pin, 2 on a garbled GDS, a missing LEF, a missing template and the kit name nokit). ``make kit-findings`` accepts the kit's findings, and ``make test`` runs the deck on sg13g2_stdcell again and compares it with ``doc/kit_findings.rst``. ``tests/test_floating_nodes.py`` and ``tests/test_header_taps.py`` run the floating-node and header-tap decks to the same exit statuses (a garbled GDS, a missing template, a mode file naming a pin the cell lacks and the kit name nokit exit 2).
    * - 12
      - A pMOS switch passing a low stops at its threshold.
      - high

@@ -1,15 +1,17 @@
-Pin access of sg13g2_stdcell
-============================
+Findings of the QA decks on sg13g2_stdcell
+==========================================
 
-This page is written by ``make kit-findings``, which runs ``decks/pin_access.py`` on the GDS and LEF of the kit's sg13g2_stdcell library under ``$PDK_ROOT`` with the Metal1 and Metal2 pitches of the kit's technology LEF (0.42 and 0.48 um), once with the tracks at offset 0 and once at half a pitch. Every Metal1 track inside a cell is a pin track. The rules and flags are those of the library's own deck (``doc/decks.rst``). The page is regenerated rather than edited: run the command again.
+This page is written by ``make kit-findings``, which runs the library's three decks (``doc/decks.rst``) on the GDS and LEF of the kit's sg13g2_stdcell library under ``$PDK_ROOT``. Findings in the kit are accepted; the command fails only when a deck cannot run. The page is regenerated rather than edited: run the command again.
 
-Summary
--------
+Pin access
+----------
+
+The pin-access deck runs on three grids. Two take the Metal1 and Metal2 pitches of the kit's technology LEF (0.42 and 0.48 um), with the tracks at offset 0 and at half a pitch. The third takes the tracks that the OpenROAD-flow-scripts platform for the kit makes (``platforms/ihp-sg13g2/make_tracks.tcl``), Metal1 at a pitch of 0.48 and Metal2 at 0.42 um, both from offset 0, for a cell placed at the origin of the tracks. Every Metal1 track inside a cell is a pin track.
 
 .. list-table::
    :header-rows: 1
 
-   * - offset
+   * - grid
      - cells
      - signal pins
      - pins with no point
@@ -17,7 +19,7 @@ Summary
      - BLOCKED
      - FEW
      - CONFLICT
-   * - 0
+   * - technology LEF, offset 0
      - 84
      - 283
      - 38
@@ -25,7 +27,7 @@ Summary
      - 0
      - 207
      - 0
-   * - half
+   * - technology LEF, half a pitch
      - 84
      - 283
      - 262
@@ -33,11 +35,18 @@ Summary
      - 0
      - 270
      - 0
+   * - OpenROAD-flow-scripts
+     - 84
+     - 283
+     - 222
+     - 222
+     - 0
+     - 249
+     - 0
 
-Cells
------
+The platform swaps the technology LEF's pitches: its Metal1 tracks run 0.48 apart and its Metal2 tracks 0.42, where the technology LEF gives Metal1 0.42 and Metal2 0.48, the kit's site width. Because 0.48 is not a multiple of 0.42, the Metal2 tracks fall 0.06 um further into a cell for every site that the cell is placed from the origin, and the Metal1 tracks shift by 0.06 um for every 3.78 um row. The points below therefore hold for a cell at the origin (or a whole number of 3.36 um steps from it), and a cell placed elsewhere meets other points. Of the 283 signal pins, 191 that have a point on the technology LEF's grid at offset 0 have none on the platform's tracks, and 7 gain one.
 
-Points are the on-grid access points of each signal pin, as the deck defines them; a pin with none at either offset has no Via1 on a track crossing that its own Metal1 encloses.
+Points are the on-grid access points of each signal pin, as the deck defines them; a pin with none on any grid has no Via1 on a track crossing that its own Metal1 encloses.
 
 .. list-table::
    :header-rows: 1
@@ -48,10 +57,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - flags at 0
      - points at half
      - flags at half
+     - points, OpenROAD
+     - flags, OpenROAD
    * - sg13g2_a21o_1
      - A1
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_a21o_1
@@ -60,10 +73,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_a21o_1
      - B1
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_a21o_1
@@ -72,8 +89,12 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
+     - 2
+     - none
    * - sg13g2_a21o_2
      - A1
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
      - 0
@@ -84,8 +105,12 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_a21o_2
      - B1
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
      - 0
@@ -96,10 +121,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_a21oi_1
      - A1
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_a21oi_1
@@ -108,10 +137,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_a21oi_1
      - B1
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_a21oi_1
@@ -120,14 +153,20 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_a21oi_2
      - A1
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_a21oi_2
      - A2
+     - 1
+     - FEW
      - 1
      - FEW
      - 1
@@ -138,20 +177,28 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 1
+     - FEW
    * - sg13g2_a21oi_2
      - Y
      - 3
      - none
      - 0
      - OFF_TRACK FEW
+     - 4
+     - none
    * - sg13g2_a221oi_1
      - A1
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_a221oi_1
      - A2
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
      - 0
@@ -162,8 +209,12 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_a221oi_1
      - B2
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
      - 0
@@ -174,28 +225,38 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_a221oi_1
      - Y
      - 4
      - none
      - 0
      - OFF_TRACK FEW
+     - 1
+     - FEW
    * - sg13g2_a22oi_1
      - A1
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 1
+     - FEW
    * - sg13g2_a22oi_1
      - A2
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 2
+     - none
    * - sg13g2_a22oi_1
      - B1
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_a22oi_1
@@ -204,10 +265,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_a22oi_1
      - Y
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_and2_1
@@ -216,10 +281,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_and2_1
      - B
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_and2_1
@@ -228,22 +297,30 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 5
      - none
+     - 3
+     - none
    * - sg13g2_and2_2
      - A
      - 1
      - FEW
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_and2_2
      - B
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_and2_2
      - X
      - 3
      - none
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_and3_1
@@ -252,10 +329,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 2
      - none
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_and3_1
      - B
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_and3_1
@@ -264,22 +345,30 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_and3_1
      - X
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 2
+     - none
    * - sg13g2_and3_2
      - A
      - 1
      - FEW
      - 2
      - none
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_and3_2
      - B
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_and3_2
@@ -288,10 +377,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_and3_2
      - X
      - 3
      - none
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_and4_1
@@ -300,10 +393,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_and4_1
      - B
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_and4_1
@@ -312,8 +409,12 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_and4_1
      - D
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
      - 0
@@ -324,16 +425,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 3
+     - none
    * - sg13g2_and4_2
      - A
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_and4_2
      - B
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_and4_2
@@ -342,10 +449,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_and4_2
      - D
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_and4_2
@@ -354,16 +465,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 3
+     - none
    * - sg13g2_antennanp
      - A
      - 0
      - OFF_TRACK FEW
      - 2
      - none
+     - 2
+     - none
    * - sg13g2_buf_1
      - A
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_buf_1
@@ -372,10 +489,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_buf_16
      - A
      - 2
      - none
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_buf_16
@@ -384,16 +505,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 5
      - none
+     - 5
+     - none
    * - sg13g2_buf_2
      - A
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_buf_2
      - X
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_buf_4
@@ -402,10 +529,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_buf_4
      - X
      - 4
      - none
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_buf_8
@@ -414,16 +545,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_buf_8
      - X
      - 4
      - none
      - 0
      - OFF_TRACK FEW
+     - 3
+     - none
    * - sg13g2_dfrbp_1
      - CLK
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_dfrbp_1
@@ -432,34 +569,46 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 1
+     - FEW
    * - sg13g2_dfrbp_1
      - Q
      - 3
      - none
      - 0
      - OFF_TRACK FEW
+     - 3
+     - none
    * - sg13g2_dfrbp_1
      - Q_N
      - 6
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_dfrbp_1
      - RESET_B
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_dfrbp_2
      - CLK
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 1
+     - FEW
    * - sg13g2_dfrbp_2
      - D
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_dfrbp_2
@@ -468,22 +617,30 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 2
      - none
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_dfrbp_2
      - Q_N
      - 2
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_dfrbp_2
      - RESET_B
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_dfrbpq_1
      - CLK
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_dfrbpq_1
@@ -492,16 +649,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 1
+     - FEW
    * - sg13g2_dfrbpq_1
      - Q
      - 3
      - none
      - 0
      - OFF_TRACK FEW
+     - 3
+     - none
    * - sg13g2_dfrbpq_1
      - RESET_B
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_dfrbpq_2
@@ -510,16 +673,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 1
+     - FEW
    * - sg13g2_dfrbpq_2
      - D
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_dfrbpq_2
      - Q
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_dfrbpq_2
@@ -528,16 +697,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_dlhq_1
      - D
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 1
+     - FEW
    * - sg13g2_dlhq_1
      - GATE
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_dlhq_1
@@ -546,10 +721,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 3
+     - none
    * - sg13g2_dlhr_1
      - D
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_dlhr_1
@@ -558,28 +737,38 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_dlhr_1
      - Q
      - 2
      - none
      - 0
      - OFF_TRACK FEW
+     - 1
+     - FEW
    * - sg13g2_dlhr_1
      - Q_N
      - 4
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_dlhr_1
      - RESET_B
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 1
+     - FEW
    * - sg13g2_dlhrq_1
      - D
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_dlhrq_1
@@ -588,14 +777,20 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_dlhrq_1
      - Q
      - 2
      - none
      - 0
      - OFF_TRACK FEW
+     - 2
+     - none
    * - sg13g2_dlhrq_1
      - RESET_B
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
      - 0
@@ -606,10 +801,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 1
+     - FEW
    * - sg13g2_dllr_1
      - GATE_N
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_dllr_1
@@ -618,14 +817,20 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 3
+     - none
    * - sg13g2_dllr_1
      - Q_N
      - 0
      - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
+     - 5
+     - none
    * - sg13g2_dllr_1
      - RESET_B
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
      - 0
@@ -636,8 +841,12 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_dllrq_1
      - GATE_N
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
      - 0
@@ -648,22 +857,30 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_dllrq_1
      - RESET_B
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 1
+     - FEW
    * - sg13g2_dlygate4sd1_1
      - A
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_dlygate4sd1_1
      - X
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_dlygate4sd2_1
@@ -672,14 +889,20 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_dlygate4sd2_1
      - X
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_dlygate4sd3_1
      - A
+     - 1
+     - FEW
      - 1
      - FEW
      - 1
@@ -690,16 +913,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 3
+     - none
    * - sg13g2_ebufn_2
      - A
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_ebufn_2
      - TE_B
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_ebufn_2
@@ -708,16 +937,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_ebufn_4
      - A
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_ebufn_4
      - TE_B
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_ebufn_4
@@ -726,16 +961,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 1
+     - FEW
    * - sg13g2_ebufn_8
      - A
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_ebufn_8
      - TE_B
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_ebufn_8
@@ -744,10 +985,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_einvn_2
      - A
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_einvn_2
@@ -755,6 +1000,8 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - 2
      - none
      - 2
+     - none
+     - 3
      - none
    * - sg13g2_einvn_2
      - Z
@@ -762,10 +1009,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 3
+     - none
    * - sg13g2_einvn_4
      - A
      - 2
      - none
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_einvn_4
@@ -774,22 +1025,30 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_einvn_4
      - Z
      - 3
      - none
      - 0
      - OFF_TRACK FEW
+     - 1
+     - FEW
    * - sg13g2_einvn_8
      - A
      - 5
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_einvn_8
      - TE_B
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_einvn_8
@@ -798,10 +1057,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 3
      - none
+     - 2
+     - none
    * - sg13g2_inv_1
      - A
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_inv_1
@@ -810,10 +1073,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_inv_16
      - A
      - 2
      - none
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_inv_16
@@ -822,16 +1089,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 5
      - none
+     - 5
+     - none
    * - sg13g2_inv_2
      - A
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_inv_2
      - Y
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_inv_4
@@ -840,16 +1113,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_inv_4
      - Y
      - 6
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_inv_8
      - A
      - 3
      - none
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_inv_8
@@ -858,10 +1137,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 3
+     - none
    * - sg13g2_lgcp_1
      - CLK
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_lgcp_1
@@ -870,16 +1153,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_lgcp_1
      - GCLK
      - 6
      - none
      - 0
      - OFF_TRACK FEW
+     - 5
+     - none
    * - sg13g2_mux2_1
      - A0
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_mux2_1
@@ -888,10 +1177,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_mux2_1
      - S
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_mux2_1
@@ -900,10 +1193,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_mux2_2
      - A0
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_mux2_2
@@ -912,10 +1209,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_mux2_2
      - S
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_mux2_2
@@ -924,10 +1225,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 3
      - none
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_mux4_1
      - A0
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_mux4_1
@@ -936,10 +1241,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 1
+     - FEW
    * - sg13g2_mux4_1
      - A2
      - 2
      - none
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_mux4_1
@@ -948,10 +1257,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_mux4_1
      - S0
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_mux4_1
@@ -960,22 +1273,30 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_mux4_1
      - X
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 1
+     - FEW
    * - sg13g2_nand2_1
      - A
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nand2_1
      - B
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_nand2_1
@@ -984,16 +1305,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nand2_2
      - A
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nand2_2
      - B
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_nand2_2
@@ -1002,16 +1329,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nand2b_1
      - A_N
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nand2b_1
      - B
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_nand2b_1
@@ -1020,16 +1353,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nand2b_2
      - A_N
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nand2b_2
      - B
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_nand2b_2
@@ -1038,10 +1377,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nand3_1
      - A
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_nand3_1
@@ -1050,16 +1393,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nand3_1
      - C
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nand3_1
      - Y
      - 3
      - none
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_nand3b_1
@@ -1068,16 +1417,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nand3b_1
      - B
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nand3b_1
      - C
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_nand3b_1
@@ -1086,8 +1441,12 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 3
+     - none
    * - sg13g2_nand4_1
      - A
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
      - 0
@@ -1098,8 +1457,12 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nand4_1
      - C
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
      - 0
@@ -1110,16 +1473,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nand4_1
      - Y
      - 2
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nor2_1
      - A
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_nor2_1
@@ -1128,10 +1497,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nor2_1
      - Y
      - 2
      - none
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_nor2_2
@@ -1140,22 +1513,30 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nor2_2
      - B
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nor2_2
      - Y
      - 2
      - none
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_nor2b_1
      - A
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_nor2b_1
@@ -1164,16 +1545,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nor2b_1
      - Y
      - 2
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nor2b_2
      - A
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_nor2b_2
@@ -1182,10 +1569,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nor2b_2
      - Y
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_nor3_1
@@ -1194,16 +1585,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nor3_1
      - B
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nor3_1
      - C
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_nor3_1
@@ -1212,10 +1609,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 3
+     - none
    * - sg13g2_nor3_2
      - A
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_nor3_2
@@ -1224,10 +1625,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nor3_2
      - C
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_nor3_2
@@ -1236,10 +1641,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nor4_1
      - A
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_nor4_1
@@ -1248,16 +1657,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nor4_1
      - C
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_nor4_1
      - D
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_nor4_1
@@ -1266,10 +1681,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 2
+     - none
    * - sg13g2_nor4_2
      - A
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_nor4_2
@@ -1278,10 +1697,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nor4_2
      - C
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_nor4_2
@@ -1290,10 +1713,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_nor4_2
      - Y
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_o21ai_1
@@ -1302,10 +1729,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_o21ai_1
      - A2
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_o21ai_1
@@ -1314,10 +1745,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_o21ai_1
      - Y
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_or2_1
@@ -1326,8 +1761,12 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_or2_1
      - B
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
      - 0
@@ -1338,16 +1777,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_or2_2
      - A
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_or2_2
      - B
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_or2_2
@@ -1356,10 +1801,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_or3_1
      - A
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_or3_1
@@ -1368,10 +1817,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_or3_1
      - C
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_or3_1
@@ -1380,10 +1833,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 3
+     - none
    * - sg13g2_or3_2
      - A
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_or3_2
@@ -1392,10 +1849,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_or3_2
      - C
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_or3_2
@@ -1404,8 +1865,12 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 3
+     - none
    * - sg13g2_or4_1
      - A
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
      - 0
@@ -1416,8 +1881,12 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_or4_1
      - C
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
      - 0
@@ -1428,14 +1897,20 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_or4_1
      - X
      - 3
      - none
      - 0
      - OFF_TRACK FEW
+     - 3
+     - none
    * - sg13g2_or4_2
      - A
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
      - 0
@@ -1446,8 +1921,12 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_or4_2
      - C
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
      - 0
@@ -1458,20 +1937,28 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_or4_2
      - X
      - 3
      - none
      - 0
      - OFF_TRACK FEW
+     - 3
+     - none
    * - sg13g2_sdfbbp_1
      - CLK
      - 0
      - OFF_TRACK FEW
      - 1
      - FEW
+     - 1
+     - FEW
    * - sg13g2_sdfbbp_1
      - D
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
      - 0
@@ -1482,14 +1969,20 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 5
+     - none
    * - sg13g2_sdfbbp_1
      - Q_N
      - 0
      - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
+     - 3
+     - none
    * - sg13g2_sdfbbp_1
      - RESET_B
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
      - 0
@@ -1500,10 +1993,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - OFF_TRACK FEW
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_sdfbbp_1
      - SCE
      - 0
      - OFF_TRACK FEW
+     - 1
+     - FEW
      - 1
      - FEW
    * - sg13g2_sdfbbp_1
@@ -1512,22 +2009,30 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_sdfrbp_1
      - CLK
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 1
+     - FEW
    * - sg13g2_sdfrbp_1
      - D
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_sdfrbp_1
      - Q
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_sdfrbp_1
@@ -1536,10 +2041,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_sdfrbp_1
      - RESET_B
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_sdfrbp_1
@@ -1548,10 +2057,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_sdfrbp_1
      - SCE
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_sdfrbp_2
@@ -1560,10 +2073,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 1
+     - FEW
    * - sg13g2_sdfrbp_2
      - D
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_sdfrbp_2
@@ -1572,16 +2089,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 2
      - none
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_sdfrbp_2
      - Q_N
      - 2
      - none
      - 0
      - OFF_TRACK FEW
+     - 1
+     - FEW
    * - sg13g2_sdfrbp_2
      - RESET_B
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_sdfrbp_2
@@ -1590,10 +2113,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_sdfrbp_2
      - SCE
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_sdfrbpq_1
@@ -1602,10 +2129,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 1
+     - FEW
    * - sg13g2_sdfrbpq_1
      - D
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_sdfrbpq_1
@@ -1614,10 +2145,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_sdfrbpq_1
      - RESET_B
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_sdfrbpq_1
@@ -1626,10 +2161,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_sdfrbpq_1
      - SCE
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_sdfrbpq_2
@@ -1638,10 +2177,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 1
+     - FEW
    * - sg13g2_sdfrbpq_2
      - D
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_sdfrbpq_2
@@ -1650,10 +2193,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 1
+     - FEW
    * - sg13g2_sdfrbpq_2
      - RESET_B
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_sdfrbpq_2
@@ -1662,10 +2209,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_sdfrbpq_2
      - SCE
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_sighold
@@ -1674,8 +2225,12 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 2
      - none
+     - 3
+     - none
    * - sg13g2_slgcp_1
      - CLK
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
      - 0
@@ -1686,16 +2241,22 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_slgcp_1
      - GCLK
      - 2
      - none
      - 0
      - OFF_TRACK FEW
+     - 2
+     - none
    * - sg13g2_slgcp_1
      - SCE
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_tiehi
@@ -1704,22 +2265,30 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_tielo
      - L_LO
      - 1
      - FEW
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_xnor2_1
      - A
      - 1
      - FEW
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_xnor2_1
      - B
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_xnor2_1
@@ -1728,10 +2297,14 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_xor2_1
      - A
      - 1
      - FEW
+     - 0
+     - OFF_TRACK FEW
      - 0
      - OFF_TRACK FEW
    * - sg13g2_xor2_1
@@ -1740,9 +2313,79 @@ Points are the on-grid access points of each signal pin, as the deck defines the
      - none
      - 0
      - OFF_TRACK FEW
+     - 0
+     - OFF_TRACK FEW
    * - sg13g2_xor2_1
      - X
      - 0
      - OFF_TRACK FEW
      - 2
      - none
+     - 1
+     - FEW
+
+Floating nodes
+--------------
+
+The floating-node deck checks 79 cells in 591 modes. The kit has no mode files, so every combination of a cell's inputs other than its clock is a mode, and the clock pins are those that the kit's Liberty (typ_1p20V_25C) marks as clocks. The fillers and the antenna cell, whose netlists hold no transistor, are left out. The deck flags 0 nodes and reports 12 three-state outputs, which it does not flag.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - mode
+     - net
+     - finding
+   * - sg13g2_ebufn_2
+     - A=0 TE_B=1
+     - Z
+     - THREE_STATE
+   * - sg13g2_ebufn_2
+     - A=1 TE_B=1
+     - Z
+     - THREE_STATE
+   * - sg13g2_ebufn_4
+     - A=0 TE_B=1
+     - Z
+     - THREE_STATE
+   * - sg13g2_ebufn_4
+     - A=1 TE_B=1
+     - Z
+     - THREE_STATE
+   * - sg13g2_ebufn_8
+     - A=0 TE_B=1
+     - Z
+     - THREE_STATE
+   * - sg13g2_ebufn_8
+     - A=1 TE_B=1
+     - Z
+     - THREE_STATE
+   * - sg13g2_einvn_2
+     - A=0 TE_B=1
+     - Z
+     - THREE_STATE
+   * - sg13g2_einvn_2
+     - A=1 TE_B=1
+     - Z
+     - THREE_STATE
+   * - sg13g2_einvn_4
+     - A=0 TE_B=1
+     - Z
+     - THREE_STATE
+   * - sg13g2_einvn_4
+     - A=1 TE_B=1
+     - Z
+     - THREE_STATE
+   * - sg13g2_einvn_8
+     - A=0 TE_B=1
+     - Z
+     - THREE_STATE
+   * - sg13g2_einvn_8
+     - A=1 TE_B=1
+     - Z
+     - THREE_STATE
+
+Header taps
+-----------
+
+The header-tap deck finds 215 headers in the same cells, every series device from a supply that feeds another device included (215 tied in the cell), and flags 0 as UNTAPPED.

@@ -691,31 +691,44 @@ def decks(_cell=None):
     gds, lef = library_views()
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "decks"))
     folder.mkdir(parents=True, exist_ok=True)
-    command = ["klayout", "-b", "-r", str(ROOT / "decks" / "pin_access.py"),
-               "-rd", f"gds={','.join(map(str, gds))}", "-rd", f"lef={','.join(map(str, lef))}",
-               "-rd", f"template={ROOT / 'tech' / 'yadek7t.toml'}",
-               "-rd", f"report={folder / 'pin_access.lyrdb'}", "-rd", f"text={folder / 'pin_access.txt'}"]
-    try:
-        done = subprocess.run(command, capture_output=True, text=True, timeout=1800)
-    except FileNotFoundError:
-        raise BenchError("klayout is not on PATH") from None
-    if done.returncode not in (0, 1):
-        raise BenchError(f"the pin-access deck cannot run (exit {done.returncode}): {done.stderr.strip()}")
-    figures = {}
-    for line in done.stdout.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=" and words[0] in ("off_track", "blocked", "few", "conflict"):
-            figures[words[0]] = int(words[2])
-    missing = [name for name in ("off_track", "blocked", "few", "conflict") if name not in figures]
-    if missing:
-        raise BenchError(f"the pin-access deck printed no {', '.join(missing)}")
-    if (done.returncode == 1) != any(figures.values()):
-        raise BenchError(f"the pin-access deck exited {done.returncode} with counts {figures}")
-    for line in done.stdout.splitlines():
-        if line.split()[-1:] and line.split()[-1] in ("OFF_TRACK", "BLOCKED", "FEW", "CONFLICT"):
-            print(f"finding: {line}")
-    for name, count in figures.items():
-        print(f"{name} = {count}")
+    template = f"template={ROOT / 'tech' / 'yadek7t.toml'}"
+    schematics = {path: ROOT / "cells" / path.stem / f"{path.stem}.spice" for path in gds}
+    # the tap and fill cells hold no transistors, which the two transistor-level decks refuse
+    logic = [path for path, spice in schematics.items() if spice.is_file() and "sg13_lv_" in spice.read_text()]
+    spice = ",".join(str(schematics[path]) for path in logic)
+    runs = {
+        "pin_access": (["-rd", f"gds={','.join(map(str, gds))}", "-rd", f"lef={','.join(map(str, lef))}",
+                        "-rd", template], ("off_track", "blocked", "few", "conflict")),
+        "floating_nodes": (["-rd", f"gds={','.join(map(str, logic))}", "-rd", template,
+                            "-rd", f"modes={ROOT / 'cells'}", "-rd", f"spice={spice}"], ("floating",)),
+        "header_taps": (["-rd", f"gds={','.join(map(str, logic))}", "-rd", template, "-rd", f"spice={spice}"],
+                        ("untapped",)),
+    }
+    flags = ("OFF_TRACK", "BLOCKED", "FEW", "CONFLICT", "FLOATING", "UNTAPPED")
+    for deck, (options, names) in runs.items():
+        command = ["klayout", "-b", "-r", str(ROOT / "decks" / f"{deck}.py"), *options,
+                   "-rd", f"report={folder / f'{deck}.lyrdb'}", "-rd", f"text={folder / f'{deck}.txt'}"]
+        try:
+            done = subprocess.run(command, capture_output=True, text=True, timeout=1800)
+        except FileNotFoundError:
+            raise BenchError("klayout is not on PATH") from None
+        if done.returncode not in (0, 1):
+            raise BenchError(f"the {deck} deck cannot run (exit {done.returncode}): {done.stderr.strip()}")
+        figures = {}
+        for line in done.stdout.splitlines():
+            words = line.split()
+            if len(words) == 3 and words[1] == "=" and words[0] in names:
+                figures[words[0]] = int(words[2])
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise BenchError(f"the {deck} deck printed no {', '.join(missing)}")
+        if (done.returncode == 1) != any(figures.values()):
+            raise BenchError(f"the {deck} deck exited {done.returncode} with counts {figures}")
+        for line in done.stdout.splitlines():
+            if any(word in flags for word in line.split()[2:]):
+                print(f"finding: {line}")
+        for name, count in figures.items():
+            print(f"{name} = {count}")
 
 
 def main(argv=None):
