@@ -31,11 +31,11 @@ On a fresh machine two commands do all the set-up and work:
 | folder | holds |
 |---|---|
 | `tech/yadek7t.toml` | the template numbers; rule values are named by their key in the kit's `sg13g2_tech_default.json` |
-| `yadek/` | the Python package: `template`, `layout` (the generator), `views` (site LEF, cell abstracts, Verilog `specify` blocks), `spice` (ngspice runs), `characterise`, `liberty`, `benches` (specification benches), `pin_access` (the deck's logic), `kit_findings`, `picture` |
+| `yadek/` | the Python package: `template`, `layout` (the generator), `views` (site LEF, cell abstracts, Verilog `specify` blocks), `spice` (ngspice runs), `characterise`, `liberty`, `benches` (specification benches), `pin_access`, `transistors`, `switch_level`, `floating_nodes` and `header_taps` (the decks' logic), `kit_findings`, `picture` |
 | `cells/NAME/` | layout source, schematic and Verilog model of each cell |
 | `lef/`, `lib/` | committed LEF and Liberty views, equal to the rebuilt ones (`make views` copies them after a layout or characterisation change) |
 | `benches/` | ngspice decks of the specification rows |
-| `decks/` | KLayout QA decks (`pin_access.py`); `make decks` runs them on the library, `make kit-findings` on sg13g2_stdcell |
+| `decks/` | KLayout QA decks (`pin_access.py`, `floating_nodes.py`, `header_taps.py`); `make decks` runs them on the library, `make kit-findings` on sg13g2_stdcell |
 | `signoff/` | `yadek.toml`, the locked `yadek.limits.toml`, and `pending` |
 | `tests/` | unit tests; `tests/cases` holds inputs written here, `tests/faults` the planted faults; `tests/simulation` compares figures with second simulations after the build |
 | `platform/yadek/` | the OpenROAD-flow-scripts platform of the library (tracks, rows and taps, power grid, routing layers) |
