@@ -71,7 +71,7 @@ The report database (``-rd report``, ``build/decks/pin_access.lyrdb`` by default
 In the sign-off
 ~~~~~~~~~~~~~~~
 
-The ``decks`` bench of ``signoff/yadek.toml`` (``python3 -m yadek.benches decks``) runs the deck on the library's cells, as built, and prints ``off_track``, ``blocked``, ``few`` and ``conflict`` for the specification rows decks_off_track, decks_blocked, decks_few and decks_conflict, which allow 0 each. The bench fails when the deck cannot run or when its exit status disagrees with its counts. ``signoff run`` does not take these figures: it requires a command bench to read the cell's netlist (``$SIGNOFF_NETLIST``), which a layout deck has no use for, and it runs the bench at both corners although the bench says ``no_corners``. The four rows stay open in ``signoff/pending`` with reasons that start with 'tool:', and ``make decks``, which ``make test`` runs and which fails on any finding, stands in for them. Two planted faults check that the deck catches what it must, each a patch in ``tests/faults/`` that ``signoff run`` applies to a copy of the project before it rebuilds yadek_buf_4 and runs ``make decks``:
+The library is gated by ``make decks``, which ``make test`` runs and which fails on any finding or on a deck that cannot run. Two planted faults check that the deck catches what it must, each a patch in ``tests/faults/`` that ``signoff run`` applies to a copy of the project before it rebuilds yadek_buf_4 and runs ``make decks``:
 
 .. list-table::
    :header-rows: 1
@@ -263,7 +263,7 @@ The library's row cells hold no ties of their own, so every header of the librar
 Transistor-level decks in the sign-off
 --------------------------------------
 
-The ``decks`` bench also runs the floating-node and header-tap decks on the library and prints ``floating`` and ``untapped`` for the rows decks_floating and decks_untapped, which allow 0 each. Like the pin-access rows, they stay open in ``signoff/pending`` with 'tool:' reasons, and ``make decks`` stands in for them. On the library both decks report nothing: ``floating = 0`` over 21 modes of 9 cells, and ``untapped = 0``. Two planted faults check the two decks, each a patch of yadek_div23hd_1 that ``signoff run`` applies to a copy before it rebuilds the cell and runs ``make decks``:
+``make decks`` runs the floating-node and header-tap decks on the library as well. On the cells as built at the landing that took the decks out of the locked specification, both reported nothing: ``floating = 0`` over 21 modes of 9 cells, and ``untapped = 0``. Two planted faults check the two decks, each a patch of yadek_div23hd_1 that ``signoff run`` applies to a copy before it rebuilds the cell and runs ``make decks``:
 
 .. list-table::
    :header-rows: 1

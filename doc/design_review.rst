@@ -154,3 +154,53 @@ The template, the generator and the flip-flop had landed when the changed parts 
      - medium
      - The site LEF is locked; the outline-height rows allow 3.56 um on the bounding box; the area rows read the bounding box.
      - ``signoff run`` lef (SIZE against the prBoundary and whole sites) and the spec height rows, which pass for every drawn cell; ``signoff lock``. The figures are in ``doc/template.rst``.
+
+Review after the first release's cells
+--------------------------------------
+
+All eleven cells, the three decks and the routed block had landed when the changed parts of the plan (the 8/9 bench, the CI table, the decks' gate and the study) were read again. Findings 19 and 20 came from that landing, and finding 25 from a synthesised design routed on the library's platform.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 19
+     - The decks' six rows in the locked specification needed a ``signoff`` bench, which must simulate the netlist that the command hands it, so the command refused their figures.
+     - medium
+     - The decks left the locked specification and gate CI through ``make decks``, which fails on any finding.
+     - ``make test`` runs ``make decks``; the four planted faults of ``signoff run`` faults each make it fail.
+   * - 20
+     - The 8/9 bench as first built took 39 runs and about 88 minutes on two cores.
+     - high
+     - A fixed list of points from 1.0 GHz to the stretch, two judged periods of each ratio, a step of T/100, the points in one pool.
+     - Pending (``review:20``) until the 8/9 bench lands.
+   * - 21
+     - The study read ``signoff``'s report before ``signoff run`` had written it.
+     - high
+     - The study runs after ``signoff run`` and refuses a missing, incomplete or older report.
+     - Pending (``review:21``) until the study lands.
+   * - 22
+     - The CI budget did not close with the 8/9 bench and the study.
+     - high
+     - A 55-minute budget with its lines, the list capped at the stretch, a six-step reference bisection.
+     - Pending (``review:22``): the CI time of each part is given in the closing note of every landing.
+   * - 23
+     - A rise of MODE acts at a clock phase of its own only in counter state 00, and the four-phase run fed no row.
+     - medium
+     - Every point raises MODE in state 00 at a fixed phase; the four-phase run prints ``mode_errors_pt`` and ``mode_errors_hd``.
+     - Pending (``yadek:spec:div89_*`` and ``review:23``): the locked rows div89_mode_errors_pt and div89_mode_errors_hd wait for the 8/9 bench.
+   * - 24
+     - Equation (1) was read at a 6 fF load, while the toggle benches load Q with one CK pin.
+     - low
+     - Equation (1) takes its delays from the toggle bench at its own load and slew.
+     - Pending (``review:24``) until the study lands; the toggle benches already print the delays they use.
+   * - 25
+     - A synthesised design routed on the library's platform fails NW.c at row ends, because the NWell band stops at the cell's side edge.
+     - high
+     - The NWell band runs from x = -0.24 to the width plus 0.24.
+     - Pending (``review:25``): the template still ends the band at the side edges.

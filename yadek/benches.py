@@ -1,6 +1,5 @@
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -673,75 +672,17 @@ def lowfreq(cell):
     print(f"fmin_mhz = {worst:g}")
 
 
-def library_views(config=ROOT / "signoff" / "yadek.toml"):
-    # the library's GDS and LEF, as the sign-off configuration lists its cells
-    import tomllib
-
-    try:
-        cells = tomllib.loads(Path(config).read_text())["library"]["cells"]
-    except (FileNotFoundError, KeyError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"the cell list of {config} cannot be read: {error}") from None
-    gds = [ROOT / "build" / "gds" / f"{cell}.gds" for cell in cells]
-    lef = [ROOT / "build" / "lef" / f"{cell}.lef" for cell in cells]
-    return gds, lef
-
-
-def decks(_cell=None):
-    # the QA decks on the library's own cells; a finding is a figure, a deck that cannot run is an error
-    gds, lef = library_views()
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "decks"))
-    folder.mkdir(parents=True, exist_ok=True)
-    template = f"template={ROOT / 'tech' / 'yadek7t.toml'}"
-    schematics = {path: ROOT / "cells" / path.stem / f"{path.stem}.spice" for path in gds}
-    # the tap and fill cells hold no transistors, which the two transistor-level decks refuse
-    logic = [path for path, spice in schematics.items() if spice.is_file() and "sg13_lv_" in spice.read_text()]
-    spice = ",".join(str(schematics[path]) for path in logic)
-    runs = {
-        "pin_access": (["-rd", f"gds={','.join(map(str, gds))}", "-rd", f"lef={','.join(map(str, lef))}",
-                        "-rd", template], ("off_track", "blocked", "few", "conflict")),
-        "floating_nodes": (["-rd", f"gds={','.join(map(str, logic))}", "-rd", template,
-                            "-rd", f"modes={ROOT / 'cells'}", "-rd", f"spice={spice}"], ("floating",)),
-        "header_taps": (["-rd", f"gds={','.join(map(str, logic))}", "-rd", template, "-rd", f"spice={spice}"],
-                        ("untapped",)),
-    }
-    flags = ("OFF_TRACK", "BLOCKED", "FEW", "CONFLICT", "FLOATING", "UNTAPPED")
-    for deck, (options, names) in runs.items():
-        command = ["klayout", "-b", "-r", str(ROOT / "decks" / f"{deck}.py"), *options,
-                   "-rd", f"report={folder / f'{deck}.lyrdb'}", "-rd", f"text={folder / f'{deck}.txt'}"]
-        try:
-            done = subprocess.run(command, capture_output=True, text=True, timeout=1800)
-        except FileNotFoundError:
-            raise BenchError("klayout is not on PATH") from None
-        if done.returncode not in (0, 1):
-            raise BenchError(f"the {deck} deck cannot run (exit {done.returncode}): {done.stderr.strip()}")
-        figures = {}
-        for line in done.stdout.splitlines():
-            words = line.split()
-            if len(words) == 3 and words[1] == "=" and words[0] in names:
-                figures[words[0]] = int(words[2])
-        missing = [name for name in names if name not in figures]
-        if missing:
-            raise BenchError(f"the {deck} deck printed no {', '.join(missing)}")
-        if (done.returncode == 1) != any(figures.values()):
-            raise BenchError(f"the {deck} deck exited {done.returncode} with counts {figures}")
-        for line in done.stdout.splitlines():
-            if any(word in flags for word in line.split()[2:]):
-                print(f"finding: {line}")
-        for name, count in figures.items():
-            print(f"{name} = {count}")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m yadek.benches", description="specification benches")
-    parser.add_argument("bench", choices=["toggle", "toggle-divider", "startup", "switched", "lowfreq", "decks",
+    parser.add_argument("bench", choices=["toggle", "toggle-divider", "startup", "switched", "lowfreq",
                                           "clamp", "mode-change", "divider-energy"])
     parser.add_argument("cell", nargs="?")
     args = parser.parse_args(argv)
-    if args.bench not in ("decks", "startup", "divider-energy") and not args.cell:
+    if args.bench not in ("startup", "divider-energy") and not args.cell:
         parser.error(f"the {args.bench} bench needs a cell")
     try:
         {"toggle": toggle, "toggle-divider": toggle_divider, "startup": startup, "switched": switched_node,
-         "lowfreq": lowfreq, "decks": decks, "clamp": clamp, "mode-change": mode_change,
+         "lowfreq": lowfreq, "clamp": clamp, "mode-change": mode_change,
          "divider-energy": divider_energy}[args.bench](args.cell)
     except (BenchError, SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
