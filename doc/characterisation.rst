@@ -45,9 +45,9 @@ What is measured
    * - setup and hold of D
      - bisection on the data edge's time to CK, against a 10 % push-out of CK to Q from a run with D settled, with 50 ps edges on CK and D, at a 10 ps largest step
    * - minimum pulse width of CK
-     - bisection on the width of the high and of the low phase at 50 ps edges, with capture of 0, 1 and 0 as the criterion; Liberty carries the passing end plus 12 %, because ``signoff run`` judges a pulse whose edges take part of its width with a waveform of its own
+     - bisection on the width of the high and of the low phase, at 50 % and with 50 ps edges, in a 1 ns period whose other phase carries the change of D. The criterion is the push-out of the setups and holds: both captures (Q rising and Q falling) keep CK to Q within 10 % of the same edge at 50 % duty, and Q and QN are at their rails when CK next rises. Liberty carries the passing end plus 12 %, because ``signoff run`` judges a pulse whose edges take part of its width with a waveform of its own
    * - maximum CK transition
-     - the slowest CK edge, up to 5 ns, at which the flip-flop still captures 0, 1 and 0 with its outputs sampled after the fall of CK
+     - the slowest CK edge, up to 5 ns, at which the flip-flop still captures 0, 1 and 0 at a 50 ns period (20 MHz, the lowest working frequency that the specification allows), once with D changing in the middle of each CK low phase and once in the middle of each CK high phase, in both directions. Q and QN are sampled after every fall of CK, where a slow edge lets stage 2 precharge while stage 3 still evaluates, so a change of D during CK high can reach Q
 
 The divide-by-2/3 cells have no reset, so every run sets the stored state by ``.ic`` on the nets that hold it while CK is low (C1 = !Q1, C2 = !Q2 and Q in yadek_div23pt_1, Q1B, Z2 and Q in yadek_div23hd_1). The tables start in state 10, the one state in which the mode pin decides the next one, and take each entry as the slower of the two modes.
 
@@ -62,7 +62,7 @@ The clock buffer's output transition into four flip-flop CK pins, at its slowest
 Results
 -------
 
-From ``make views`` on the commit that added the gates and the tie cell, with 3 workers: 789 ngspice runs (yadek_dfftspc_1 and yadek_dffetspc_1 73 each, yadek_buf_4 and yadek_inv_1 7 each, yadek_nand2_1 and yadek_nor2_1 12 each, yadek_tie_1 1, yadek_div23pt_1 83 at typ_1p20V_25C and 85 at slow_1p08V_125C, yadek_div23hd_1 125 and 126) in 7.1 minutes of wall time and 20.6 minutes of processor time, within the budget of 1,500 runs. The table below holds the first two cells; ``doc/cells.rst`` gives every cell. Delays are at the middle of the tables (0.04 ns input transition, 6 fF load for the flip-flop and 12 fF for the buffer).
+From ``make views`` on the commit that added the gates and the tie cell, with 3 workers, and for the flip-flops' CK limits from ``python3 -m yadek.characterise`` on the commit that searches them with D moving in either phase (96 runs for each flip-flop at typ_1p20V_25C and 76 at slow_1p08V_125C): 789 ngspice runs (yadek_dfftspc_1 and yadek_dffetspc_1 73 each, yadek_buf_4 and yadek_inv_1 7 each, yadek_nand2_1 and yadek_nor2_1 12 each, yadek_tie_1 1, yadek_div23pt_1 83 at typ_1p20V_25C and 85 at slow_1p08V_125C, yadek_div23hd_1 125 and 126) in 7.1 minutes of wall time and 20.6 minutes of processor time, within the budget of 1,500 runs. The table below holds the first two cells; ``doc/cells.rst`` gives every cell. Delays are at the middle of the tables (0.04 ns input transition, 6 fF load for the flip-flop and 12 fF for the buffer).
 
 .. list-table::
    :header-rows: 1
@@ -80,10 +80,16 @@ From ``make views`` on the commit that added the gates and the tie cell, with 3 
      - 36.3 / -53.9
      - 52.7 / -73.0
    * - yadek_dfftspc_1 minimum CK pulse, high / low (ps), with the 12 % margin
-     - 82.2 / 75.9
-     - 111.4 / 92.0
+     - 96.5 / 89.1
+     - 135.0 / 116.9
    * - yadek_dfftspc_1 maximum CK transition (ns)
+     - 2.62
      - 5.0 (the slowest edge tried)
+   * - yadek_dffetspc_1 minimum CK pulse, high / low (ps), with the 12 % margin
+     - 95.0 / 90.5
+     - 124.7 / 122.7
+   * - yadek_dffetspc_1 maximum CK transition (ns)
+     - 3.86
      - 5.0 (the slowest edge tried)
    * - yadek_dfftspc_1 capacitance of CK / D (fF)
      - 4.26 / 1.91
@@ -101,7 +107,7 @@ From ``make views`` on the commit that added the gates and the tie cell, with 3 
      - 31.9
      - 44.7
 
-The flip-flop still captures with a 5 ns CK edge at both corners, so its maximum CK transition is the slowest edge tried rather than a measured limit. Its leakage depends on what its dynamic nodes hold. Three states of each corner come from the transient, and one of them (CK high, D low, Q high) reads -63 pW at typ_1p20V_25C and -151 pW at slow_1p08V_125C, because a node left above VDD by the fall of D is still discharging into the supply during the measurement.
+At typ_1p20V_25C the maximum CK transition of both flip-flops is set by a change of D while CK is high. At slow_1p08V_125C both still capture with a 5 ns CK edge, so there the figure is the slowest edge tried rather than a measured limit. The leakage of yadek_dfftspc_1 depends on what its dynamic nodes hold. Three states of each corner come from the transient, and one of them (CK high, D low, Q high) reads -63 pW at typ_1p20V_25C and -151 pW at slow_1p08V_125C, because a node left above VDD by the fall of D is still discharging into the supply during the measurement.
 
 Static current of the ratioed cells
 -----------------------------------

@@ -204,3 +204,21 @@ All eleven cells, the three decks and the routed block had landed when the chang
      - high
      - The NWell band runs from x = -0.24 to the width plus 0.24.
      - Pending (``review:25``): the template still ends the band at the side edges.
+
+Defects found after the first release's cells
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 26
+     - At the Liberty's 5 ns CK transition both flip-flops took a change of D during CK high, and CK to Q tripled at the Liberty's minimum low pulse.
+     - high
+     - D moves in either phase in the transition search; pulse widths use the 10 % push-out.
+     - ``tests/simulation/test_clock_limits.py``

@@ -468,3 +468,144 @@ def test_tie_liberty_has_constant_outputs_and_no_when():
     pins = {p[1][0]: p[2]["function"] for c in library[3] if c[0] == "cell" for p in c[3] if p[0] == "pin"}
     assert pins == {"HI": "1", "LO": "0"}
     assert "when" not in text
+
+
+# flip-flop clock limits
+
+@pytest.mark.parametrize("low_limit, high_limit", [(5.0, 2.0), (1.0, 5.0), (3.0, 1.5), (1.5, 3.0)])
+def test_maximum_transition_holds_with_d_moving_in_either_phase(monkeypatch, low_limit, high_limit):
+    # a cell that captures with D moving in CK low up to low_limit ns and in CK high up to high_limit ns
+    from yadek.characterise import TspcFlop
+
+    cell = TspcFlop("yadek_dfftspc_1", "typ_1p20V_25C")
+    limits = {"low": low_limit, "high": high_limit}
+    monkeypatch.setattr(cell, "captures", lambda slew, phase, **kwargs: slew <= limits[phase])
+    found = cell.max_transition()
+    tightest = min(low_limit, high_limit)
+    if tightest >= cell.slew_range[1]:
+        assert found == cell.slew_range[1]
+    else:
+        assert found <= tightest and found == pytest.approx(tightest, rel=0.03)
+
+
+def delays_past(reference, bounds, missing_below=0.0):
+    # made-up captures: each edge's CK to Q grows as the pulse narrows past its bound, and below
+    # missing_below ns the second capture does not settle
+    def pulse_delays(level, width, tag):
+        if width < missing_below:
+            return [reference[0], None]
+        return [r * (1.0 + 0.1 * bound / width) for r, bound in zip(reference, bounds)]
+    return pulse_delays
+
+
+@pytest.mark.parametrize("bounds", [(0.080, 0.050), (0.050, 0.080)])
+def test_pulse_width_at_a_ten_percent_push_out_of_either_capture(monkeypatch, bounds):
+    # the push-out reaches 10 % where the width equals the bound; the later capture sets the width
+    from yadek.characterise import PULSE_MARGIN, TspcFlop
+
+    cell = TspcFlop("yadek_dfftspc_1", "typ_1p20V_25C")
+    reference = [100e-12, 140e-12]
+    made_up = delays_past(reference, bounds)
+    monkeypatch.setattr(cell, "pulse_delays", lambda level, width, tag: reference if width == 0.5 else made_up(level, width, tag))
+    found = cell.pulse_width("low") / PULSE_MARGIN
+    assert found >= max(bounds) and found == pytest.approx(max(bounds), rel=0.03)
+
+
+def test_pulse_width_just_past_the_push_out_fails(monkeypatch):
+    # 10 % passes and 10.1 % fails
+    from yadek.characterise import TspcFlop
+
+    cell = TspcFlop("yadek_dfftspc_1", "typ_1p20V_25C")
+    reference = [100e-12, 100e-12]
+    seen = {}
+
+    def pulse_delays(level, width, tag):
+        if width == 0.5:
+            return reference
+        push = 1.10 if width >= 0.1 else 1.101
+        seen[width] = push
+        return [r * push for r in reference]
+
+    monkeypatch.setattr(cell, "pulse_delays", pulse_delays)
+    from yadek.characterise import PULSE_MARGIN
+
+    found = cell.pulse_width("high") / PULSE_MARGIN
+    assert found >= 0.1 and found == pytest.approx(0.1, rel=0.03)
+
+
+def test_pulse_width_with_an_unsettled_capture_fails_there(monkeypatch):
+    from yadek.characterise import PULSE_MARGIN, TspcFlop
+
+    cell = TspcFlop("yadek_dfftspc_1", "typ_1p20V_25C")
+    reference = [100e-12, 140e-12]
+    made_up = delays_past(reference, (0.02, 0.02), missing_below=0.09)
+    monkeypatch.setattr(cell, "pulse_delays", lambda level, width, tag: reference if width == 0.5 else made_up(level, width, tag))
+    found = cell.pulse_width("low") / PULSE_MARGIN
+    assert found >= 0.09 and found == pytest.approx(0.09, rel=0.03)
+
+
+def test_pulse_reference_that_does_not_capture_fails(monkeypatch):
+    from yadek.characterise import TspcFlop
+
+    cell = TspcFlop("yadek_dfftspc_1", "typ_1p20V_25C")
+    monkeypatch.setattr(cell, "pulse_delays", lambda level, width, tag: [100e-12, None])
+    with pytest.raises(SimulationError, match="reference run did not capture"):
+        cell.pulse_width("low")
+
+
+def write_pulse_wave(path, times, clock, q, qn):
+    path.mkdir(parents=True, exist_ok=True)
+    (path / "wave.txt").write_text("".join(f"{t:.6e} {c:.4f} {a:.4f} {b:.4f}\n" for t, c, a, b in zip(times, clock, q, qn)))
+
+
+@pytest.mark.parametrize("late", [False, True])
+def test_pulse_delays_from_a_made_up_waveform(monkeypatch, tmp_path, late):
+    # CK rises at 0.2, 1.2, 2.2 and 3.2 ns; Q rises 150 ps after the second edge and falls 200 ps after the
+    # third, or, when late, only after CK next rises
+    from yadek.characterise import NS, TspcFlop
+
+    cell = TspcFlop("yadek_dfftspc_1", "typ_1p20V_25C")
+    monkeypatch.setattr(cell, "folder", lambda task: tmp_path / task)
+    vdd = cell.vdd
+    edge = 0.05 / 0.6 * NS / 2
+    fall_at = 2.2 * NS + edge + (1.05 * NS if late else 0.2 * NS)
+
+    def simulate(tag, body, commands, results):
+        times = [k * 1e-12 for k in range(3300)]
+        clock = [vdd if any(0 <= t - (0.2 + k) * NS - edge < 0.5 * NS for k in range(4)) else 0.0 for t in times]
+        q = [vdd if 1.2 * NS + edge + 0.15 * NS <= t < fall_at else 0.0 for t in times]
+        write_pulse_wave(tmp_path / tag, times, clock, q, [vdd - v for v in q])
+        return {}
+
+    monkeypatch.setattr(cell, "simulate", simulate)
+    rise, fall = cell.pulse_delays("low", 0.5, "made_up")
+    assert rise == pytest.approx(0.15 * NS, abs=2e-12)
+    assert fall is None if late else fall == pytest.approx(0.2 * NS, abs=2e-12)
+
+
+def test_pulse_delays_from_a_missing_waveform_fail(monkeypatch, tmp_path):
+    from yadek.characterise import TspcFlop
+
+    cell = TspcFlop("yadek_dfftspc_1", "typ_1p20V_25C")
+    monkeypatch.setattr(cell, "folder", lambda task: tmp_path / task)
+    monkeypatch.setattr(cell, "simulate", lambda *args: {})
+    with pytest.raises(SimulationError, match="was not written"):
+        cell.pulse_delays("high", 0.1, "missing")
+
+
+def test_pulse_delays_of_a_pulse_that_never_crosses_half_the_swing(monkeypatch, tmp_path):
+    # the low phase is so short that CK stays above 50 %, so neither capturing edge exists
+    from yadek.characterise import NS, TspcFlop
+
+    cell = TspcFlop("yadek_dfftspc_1", "typ_1p20V_25C")
+    monkeypatch.setattr(cell, "folder", lambda task: tmp_path / task)
+    vdd = cell.vdd
+
+    def simulate(tag, body, commands, results):
+        times = [k * 1e-12 for k in range(3300)]
+        clock = [vdd if t > 0.25 * NS else 0.0 for t in times]
+        write_pulse_wave(tmp_path / tag, times, clock, [0.0] * len(times), [vdd] * len(times))
+        return {}
+
+    monkeypatch.setattr(cell, "simulate", simulate)
+    assert cell.pulse_delays("low", 0.005, "never") == [None, None]

@@ -291,6 +291,10 @@ class TspcFlop(Cell):
     window_range = (0.4, -0.3)
     pulse_range = (0.3, 0.005)
     pulse_slew = 0.05
+    pulse_period = 1 * NS
+    # the maximum CK transition is searched at the period of 20 MHz, the lowest working frequency that the
+    # specification allows: the longer CK stays high, the more its dynamic nodes leak before a slow fall
+    transition_period = 50 * NS
     # constraints and pulse widths are taken with 50 ps edges on CK and D, at a 1 ps largest step
     data_slew = 0.05
     clock_slew = 0.05
@@ -376,46 +380,42 @@ class TspcFlop(Cell):
             rows.setdefault("q_energy_fall", []).append((fall_charge * vdd - load * PF * vdd ** 2) / PF)
         return rows
 
-    def captures(self, slew, load=0.006, high_time=None, low_time=None, tag="check"):
-        # capture 0, 1, 0 with this CK slew; high_time or low_time (ns, at 50 %) shortens the high phase
-        # after, or the low phase before, the last two capturing edges
+    def captures(self, slew, data_phase, load=0.006, tag="check"):
+        # three edges capture 0, 1 and 0 with this CK slew, and D changes in the middle of each low or each
+        # high phase; Q and QN are sampled after every fall of CK, where a slow edge lets a precharging
+        # stage take the level that D brought while CK was high
         vdd = self.vdd
         swing = full_swing(slew)
-        period = max(self.period, 2 * swing + 1 * NS)
+        period = self.transition_period
         starts = [0.2 * NS + k * period for k in range(3)]
-        data = [(t + 0.75 * period, self.data_slew) for t in starts[:2]]
-        edges = [(starts[0], slew), (starts[0] + period / 2, slew)]
-        if high_time is not None:
-            for t in starts[1:]:
-                edges += [(t, slew), (t + high_time * NS, slew)]
-        elif low_time is not None:
-            # CK rises again early and D changes while it is high, so only the short low phase carries it
-            edges.append((starts[0] + 0.6 * period, slew))
-            for t in starts[1:]:
-                edges += [(t - low_time * NS, slew), (t, slew)]
-            edges.append((starts[2] + period / 2, slew))
-            data = [(starts[0] + 0.65 * period, self.data_slew), (starts[1] + 0.5 * period, self.data_slew)]
-        else:
-            for t in starts[1:]:
-                edges += [(t, slew), (t + period / 2, slew)]
+        middle = 0.75 * period if data_phase == "low" else 0.25 * period + swing / 2
+        data = [(t + middle, self.data_slew) for t in starts[:2]]
+        edges = []
+        for t in starts:
+            edges += [(t, slew), (t + period / 2, slew)]
         body = waveform("CK", "ck", 0, edges, vdd) + waveform("D", "d", 0, data, vdd)
         body += self.instance(0, "q", "qn", "ck", "d") + f"CQ q 0 {load}p\nCQN qn 0 {load}p\n"
         stop = starts[-1] + period
-        # the samples follow the fall of CK, where a slow edge lets a precharging node upset the output
-        samples = [t + period / 2 + swing + 0.3 * NS for t in starts[1:]]
+        samples = [t + period / 2 + swing + 0.3 * NS for t in starts]
         # only levels are read, so long runs with slow edges take a coarser step
         commands = [tran(stop, max(self.search_step, swing / 200))]
+        names = []
         for k, t in enumerate(samples):
             commands += [f"meas tran q{k} find v(q) at={t}", f"meas tran qn{k} find v(qn) at={t}"]
-        values = self.simulate(tag, body, commands, ["q0", "qn0", "q1", "qn1"])
+            names += [f"q{k}", f"qn{k}"]
+        values = self.simulate(tag, body, commands, names)
         margin = LEVEL * vdd
-        return (values["q0"] > vdd - margin and values["qn0"] < margin
-                and values["q1"] < margin and values["qn1"] > vdd - margin)
+        return all(abs(values[f"q{k}"] - level * vdd) < margin and abs(values[f"qn{k}"] - (1 - level) * vdd) < margin
+                   for k, level in enumerate((0, 1, 0)))
 
     def max_transition(self):
-        # the slowest CK edge that still captures; where the slowest edge tried passes, that edge is the figure
+        # the slowest CK edge that still captures with D moving in either phase; where the slowest edge tried
+        # passes, that edge is the figure
         count = iter(range(100))
-        passes = lambda slew: self.captures(slew, tag=f"max_transition_{next(count)}")
+
+        def passes(slew):
+            return all(self.captures(slew, phase, tag=f"max_transition_{phase}_{next(count)}") for phase in ("low", "high"))
+
         low, high = self.slew_range
         if passes(high):
             return high
@@ -476,13 +476,60 @@ class TspcFlop(Cell):
         good_end, bad_end = self.window_range
         return bisect(passes, good_end, bad_end, STEPS, where=f"{self.name} {kind} of D {data}")
 
-    def pulse_width(self, level):
-        counter = iter(range(100))
-        slew = self.pulse_slew
+    def pulse_delays(self, level, width, tag):
+        # CK at the pulse period with its high phase after each edge, or its low phase before it, cut to
+        # width ns at 50 %; D changes in the middle of the other phase, so the edges at starts[1] and
+        # starts[2] capture 1 and 0. Gives the CK to Q delay of those two captures, None for one whose Q and
+        # QN are not at their rails when CK next rises
+        vdd = self.vdd
+        period, slew = self.pulse_period, self.pulse_slew
+        swing = full_swing(slew)
+        starts = [0.2 * NS + k * period for k in range(4)]
+        edges = []
         if level == "high":
-            passes = lambda w: self.captures(slew, high_time=w, tag=f"pulse_high_{next(counter)}")
+            for t in starts[:3]:
+                edges += [(t, slew), (t + width * NS, slew)]
+            data = [(t + (width * NS + period) / 2, self.data_slew) for t in starts[:2]]
         else:
-            passes = lambda w: self.captures(slew, low_time=w, tag=f"pulse_low_{next(counter)}")
+            edges.append((starts[0], slew))
+            for t in starts[1:3]:
+                edges += [(t - width * NS, slew), (t, slew)]
+            edges.append((starts[3] - width * NS, slew))
+            data = [(t + (period - width * NS) / 2, self.data_slew) for t in starts[:2]]
+        edges.append((starts[3], slew))
+        body = waveform("CK", "ck", 0, edges, vdd) + waveform("D", "d", 0, data, vdd)
+        body += self.instance(0, "q", "qn", "ck", "d") + f"CQ q 0 {self.loads[2]}p\nCQN qn 0 {self.loads[2]}p\n"
+        commands = [tran(starts[3] + swing, self.search_step), "set wr_singlescale", "wrdata wave.txt v(ck) v(q) v(qn)"]
+        self.simulate(tag, body, commands, [])
+        times, clock, output, inverse = read_columns(self.folder(tag) / "wave.txt", 3)
+        margin = LEVEL * vdd
+        rising = crossings(times, clock, vdd / 2, +1)
+        delays = []
+        for k, q in ((1, 1), (2, 0)):
+            # a pulse narrower than its edges never takes CK across 50 %
+            edge = [t for t in rising if starts[k] < t < starts[k] + swing]
+            if not edge:
+                delays.append(None)
+                continue
+            edge, limit = edge[0], starts[k + 1]
+            at_limit = min(range(len(times)), key=lambda i: abs(times[i] - limit))
+            change = [t for t in crossings(times, output, vdd / 2, +1 if q else -1) if edge < t < limit]
+            settled = abs(output[at_limit] - q * vdd) < margin and abs(inverse[at_limit] - (1 - q) * vdd) < margin
+            delays.append(change[0] - edge if change and settled else None)
+        return delays
+
+    def pulse_width(self, level):
+        # the narrowest phase with which both captures keep CK to Q within the push-out of the setups and
+        # holds, against the same captures at 50 % duty
+        counter = iter(range(100))
+        reference = self.pulse_delays(level, self.pulse_period / NS / 2, f"pulse_{level}_reference")
+        if None in reference:
+            raise SimulationError(f"{self.name}: the CK {level} pulse reference run did not capture")
+
+        def passes(width):
+            delays = self.pulse_delays(level, width, f"pulse_{level}_{next(counter)}")
+            return all(d is not None and d <= PUSH_OUT * r for d, r in zip(delays, reference))
+
         good, bad = self.pulse_range
         found = bisect(passes, good, bad, STEPS, scale="log", where=f"{self.name} CK {level} pulse width")
         return found * PULSE_MARGIN

@@ -7,8 +7,8 @@ module yadek_dffetspc_1 (Q, QN, CK, D);
   assign QN = !Q;
   always @(posedge CK) Q <= D;
   specify
-    $width(posedge CK, 0.0836);
-    $width(negedge CK, 0.0679);
+    $width(posedge CK, 0.0950);
+    $width(negedge CK, 0.0905);
     $setup(D, posedge CK, 0.0473);
     $hold(posedge CK, D, 0.0445);
     (posedge CK => (Q : D)) = (0.0919, 0.2005);

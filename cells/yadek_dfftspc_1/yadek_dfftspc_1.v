@@ -7,8 +7,8 @@ module yadek_dfftspc_1 (Q, QN, CK, D);
   assign QN = !Q;
   always @(posedge CK) Q <= D;
   specify
-    $width(posedge CK, 0.0822);
-    $width(negedge CK, 0.0759);
+    $width(posedge CK, 0.0965);
+    $width(negedge CK, 0.0891);
     $setup(D, posedge CK, 0.0746);
     $hold(posedge CK, D, 0.0363);
     (posedge CK => (Q : D)) = (0.1053, 0.1278);
