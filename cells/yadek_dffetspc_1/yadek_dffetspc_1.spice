@@ -9,6 +9,8 @@ XMP3 C B VDD VDD sg13_lv_pmos w=0.86u l=0.13u ng=1 m=1
 XMN4 C CK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMP4 Q C VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
 XMN5 Q C VSS VSS sg13_lv_nmos w=0.52u l=0.13u ng=1 m=1
-XMP5 QN Q VDD VDD sg13_lv_pmos w=0.48u l=0.13u ng=1 m=1
-XMN6 QN Q VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1 m=1
+XMP5 QI C VDD VDD sg13_lv_pmos w=0.48u l=0.13u ng=1 m=1
+XMN6 QI C VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+XMP6 QN QI VDD VDD sg13_lv_pmos w=0.48u l=0.13u ng=1 m=1
+XMN7 QN QI VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1 m=1
 .ends

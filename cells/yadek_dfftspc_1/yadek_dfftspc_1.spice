@@ -11,6 +11,8 @@ XMN5 Z Y n3 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 XMN4 n3 CK VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 XMP5 Q Z VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
 XMN6 Q Z VSS VSS sg13_lv_nmos w=0.52u l=0.13u ng=1 m=1
-XMP6 QN Q VDD VDD sg13_lv_pmos w=0.48u l=0.13u ng=1 m=1
-XMN7 QN Q VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1 m=1
+XMP6 QI Z VDD VDD sg13_lv_pmos w=0.62u l=0.13u ng=1 m=1
+XMN7 QI Z VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMP7 QN QI VDD VDD sg13_lv_pmos w=0.48u l=0.13u ng=1 m=1
+XMN8 QN QI VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1 m=1
 .ends
