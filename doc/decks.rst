@@ -60,7 +60,7 @@ Reports
 The report database (``-rd report``, ``build/decks/pin_access.lyrdb`` by default) opens in KLayout's marker browser over the cell's layout. Category ``access_point`` holds one marker for every legal point, the Via1 box with the pin and its coordinates; categories ``OFF_TRACK``, ``BLOCKED``, ``FEW`` and ``CONFLICT`` hold one marker for every flag. The text report (``-rd text``, and the deck's standard output) has one line a pin and closing counts::
 
     yadek_buf_4 A points=2 crossings=2
-    yadek_dfftspc_1 Q points=3 crossings=3
+    yadek_dfftspc_1 Q points=2 crossings=2
     off_track = 0
     blocked = 0
     few = 0
@@ -89,7 +89,7 @@ The library is gated by ``make decks``, which ``make test`` runs and which fails
 On the library
 ~~~~~~~~~~~~~~
 
-Every signal pin of the library has at least two legal points and every cell a legal set, from ``make decks`` on the commit that added this page:
+Every signal pin of the library has at least two legal points and every cell a legal set, from ``make decks`` on the commit that added this page (the flip-flops' rows from the commit that gave them output stages of their own):
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +97,9 @@ Every signal pin of the library has at least two legal points and every cell a l
    * - cell
      - points a pin
    * - yadek_dfftspc_1
-     - Q 3, QN 2, CK 2, D 2
+     - Q 2, QN 2, CK 2, D 2
+   * - yadek_dffetspc_1
+     - Q 2, QN 2, CK 2, D 2
    * - yadek_buf_4
      - A 2, X 4
    * - yadek_div23pt_1
@@ -123,23 +125,23 @@ Against OpenROAD
      - OpenROAD, on the grid
      - OpenROAD, off the grid
    * - Q
-     - 3
-     - 4
-     - 0
+     - 2
+     - 2
+     - 1 (y = 1.26)
    * - QN
      - 2
-     - 2
-     - 4 (on the half track x = 4.80)
+     - 3
+     - 0
    * - CK
      - 2
      - 2
-     - 1 (x = 2.40)
+     - 1 (y = 1.26)
    * - D
      - 2
      - 2
-     - 1 (x = 0.48)
+     - 1 (y = 1.26)
 
-Every point of the deck is one of OpenROAD's. The one extra on-grid point, Q at (3.60, 0.63), lies on the 0.16 um Q strap, which cannot enclose a 0.19 um Via1: OpenROAD does not ask for the via to sit inside the pin's own Metal1 and adds the via's own Metal1 pad, where the deck, as the plan defines an access point, does. The test holds this: the deck's points are a subset of OpenROAD's on-grid points, and each extra point is a crossing at which the deck finds no enclosure. OpenROAD tries the kit's two Via1 definitions, Via1_XY (Metal1 0.29 x 0.21) and Via1_YY (0.21 x 0.29), which are the deck's two orientations. In the same set-up the flipped (MX) instance gives the same points in the cell's own frame, and on the kit's sg13g2_inv_1 OpenROAD finds one on-grid point for A at Metal2 offset 0 and none at half a pitch, as the deck does (a scratch run of the same script, not committed).
+Every point of the deck is one of OpenROAD's. The one extra on-grid point, QN at (5.52, 2.31), lies on the 0.16 um QN strap, which cannot enclose a 0.19 um Via1: OpenROAD does not ask for the via to sit inside the pin's own Metal1 and adds the via's own Metal1 pad, where the deck, as the plan defines an access point, does. The test holds this: the deck's points are a subset of OpenROAD's on-grid points, and each extra point is a crossing at which the deck finds no enclosure. OpenROAD tries the kit's two Via1 definitions, Via1_XY (Metal1 0.29 x 0.21) and Via1_YY (0.21 x 0.29), which are the deck's two orientations. In the same set-up the flipped (MX) instance gives the same points in the cell's own frame, and on the kit's sg13g2_inv_1 OpenROAD finds one on-grid point for A at Metal2 offset 0 and none at half a pitch, as the deck does (a scratch run of the same script, not committed).
 
 The platform that OpenROAD-flow-scripts ships for the kit (``make_tracks.tcl``) lays Metal1 tracks at a pitch of 0.48 and Metal2 at 0.42, against the technology LEF's 0.42 and 0.48. On those tracks the flip-flop's on-grid points fall elsewhere, so a flow that places yadek cells must make the template's tracks itself. ``make kit-findings`` runs the kit's cells on those tracks as a third grid (``doc/kit_findings.rst``).
 

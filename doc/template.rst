@@ -94,7 +94,7 @@ Two crossings at one column therefore need narrower devices there. A crossing is
 
 Gate contacts on both lanes of one column leave their pads 0.12 apart vertically, under Gat_b, so they are offset in x by at least 0.435 um between centres. The plan gives 0.434; at 0.434 the pad corners are 179.9 nm apart on the 1 nm grid, which is under Gat_b (0.18), so the generator uses the next nanometre.
 
-``Template.lane_bounds`` and ``Template.lane_contact_offset`` compute these figures from the rule table, and ``Cell.lane_problems`` refuses a lane that breaks them, naming the column and its bound. ``tests/test_template.py`` places a column on each bound and 5 nm past it, at both lanes. The flip-flop's four lanes (CK on both lanes, X and Z on the lower one) pass these checks: its nMOS devices are at most 0.52 um wide with their Activ top at 0.79, and its pMOS devices at most 0.80 um with their bottom at 1.84 or higher.
+``Template.lane_bounds`` and ``Template.lane_contact_offset`` compute these figures from the rule table, and ``Cell.lane_problems`` refuses a lane that breaks them, naming the column and its bound. ``tests/test_template.py`` places a column on each bound and 5 nm past it, at both lanes. The flip-flop's four lanes (CK on both lanes, X and Z on the lower one) pass these checks: its nMOS devices are at most 0.52 um wide with their Activ top at 0.79 or lower, and its pMOS devices at most 0.80 um with their bottom at 1.84 or higher.
 
 Tap cell
 --------
@@ -108,9 +108,11 @@ The flip-flop
 
 .. figure:: figures/yadek_dfftspc_1.png
 
-   yadek_dfftspc_1, 11 sites (5.28 x 2.94 um, 15.52 um2). Made by ``make figures`` (``klayout -zz -r yadek/picture.py``) from the GDS that ``make cells`` writes.
+   yadek_dfftspc_1, 12 sites (5.76 x 2.94 um, 16.93 um2). Made by ``make figures`` (``klayout -zz -r yadek/picture.py``) from the GDS that ``make cells`` writes.
 
-The nMOS strips share one top edge at y = 0.79, so that the contacts of narrow devices stay clear of the VSS rail, and the pMOS strips keep to the top of their band. Where two devices of one strip differ in width, the wider Activ reaches Act_c (0.23) past its gate before it steps down. The three clocked gates that share no column with the rest are joined in GatPoly: the stage 1 pMOS clock gate and the stage 2 clock column by a bridge on the upper lane, and the two clocked nMOS of stages 2 and 3, which flank one VSS contact, by a bridge on the lower lane, where the CK pin sits. X and Z cross the next stage's output strap in GatPoly on the lower lane, and Y reaches its gate column through a GatPoly jog on the upper lane.
+The nMOS strips share one top edge at y = 0.79, so that the contacts of narrow devices stay clear of the VSS rail, and the pMOS strips keep to the top of their band. The stage 1 nMOS sits 0.10 um lower, so that its VSS strap keeps M1_b from the D pin above it. Where two devices of one strip differ in width, the wider Activ reaches Act_c (0.23) past its gate before it steps down. The three clocked gates that share no column with the rest are joined in GatPoly: the stage 1 pMOS clock gate and the stage 2 clock column by a bridge on the upper lane, and the two clocked nMOS of stages 2 and 3, which flank one VSS contact, by a bridge on the lower lane, where the CK pin sits. X and Z cross the next stage's output strap in GatPoly on the lower lane. Y leaves its nMOS column to the right under the stage 2 gate, rises to its pMOS column, and passes over the CK pin just below the pMOS strip to a gate contact on the upper lane, from which a GatPoly jog reaches its gate column. The stage 2 VDD strap therefore starts at its contacts rather than at the bottom of the strip.
+
+Q and QN have output stages of their own, so that the delay and transition of each output depend on its own load only. Z drives the Q inverter and a small inverter to the internal net QI, and QI drives the QN inverter. The first two share one supply column in one strip, and the QN inverter stands in a second strip at the right edge. Z reaches both of its gate columns on the lower lane, and QI reaches the QN gate in Metal1 over that strip's supply column. yadek_dffetspc_1 has the same output stages and strips, and its CK pin and the B wire over it are placed in the same way as CK and Y here. With QN loaded by 6 fF and CK ramped in 40 ps, moving the Q load from 1 fF to 24 fF changes CK to QN by at most 7.7 ps in yadek_dfftspc_1 and 13.3 ps in yadek_dffetspc_1, both at slow_1p08V_125C, against 240 and 473 ps when QN was an inverter on Q (ngspice on the netlists from ``signoff extract``, a scratch testbench that is not committed). The QI inverter is sized for each cell's slow edge of the stage 3 node. It has a 0.62 um pMOS in yadek_dfftspc_1, where Z falls through a stack of two nMOS, and a 0.42 um nMOS in yadek_dffetspc_1, where C rises through the ratioed MP3. The Q inverter's gate-drain capacitance couples Q's edge back onto that node, and a faster QI stage switches before much of it arrives.
 
 The clock buffer
 ----------------
@@ -231,10 +233,10 @@ The size rows of the specification read the bounding box of all layers, which is
      - bounding-box area (um2)
      - area row
    * - yadek_dfftspc_1
-     - 5.28 x 2.94
-     - 15.52
+     - 5.76 x 2.94
+     - 16.93
      - 3.56
-     - 19.06
+     - 20.92
      - at most 21.0 (met); stretch 15.8 (missed)
    * - yadek_tap_1
      - 1.44 x 2.94
@@ -249,7 +251,7 @@ The size rows of the specification read the bounding box of all layers, which is
      - not reported (no area row)
      - none
 
-The figures are from ``make test`` on the commit that added this table (``build/signoff/yadek/report.json``: ``spec.height_CELL`` and ``spec.area_yadek_dfftspc_1``; ``CELL.area_um2`` is the area inside the boundary).
+The figures are from ``make test`` on the commit that added this table (``build/signoff/yadek/report.json``: ``spec.height_CELL`` and ``spec.area_yadek_dfftspc_1``; ``CELL.area_um2`` is the area inside the boundary). The flip-flop's row was measured again on the bounding box of its GDS from ``make cells`` when the cell grew to 12 sites. Its pSD reaches 0.075 um past the left edge and 0.04 um past the right one, so the box is 5.875 um wide and the cell meets the area row by 0.08 um2. yadek_dffetspc_1 is 20.77 um2 on the same basis.
 
 Cell abstracts
 --------------

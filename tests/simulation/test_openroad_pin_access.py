@@ -40,6 +40,6 @@ def test_pin_access_against_openroad(tmp_path):
                                  pin_access.Rules.from_kit(t.kit))
     ours = {(p.pin, point.x, point.y) for p in results[CELL]["pins"] for point in p.points}
     crossings = {(p.pin, x, y) for p in results[CELL]["pins"] for x, y in p.crossings}
-    assert len(ours) == 9
+    assert len(ours) == 8
     assert ours <= theirs
     assert not (theirs - ours) & crossings

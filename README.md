@@ -46,8 +46,8 @@ On a fresh machine two commands do all the set-up and work:
 
 | cell | function | width (sites) |
 |---|---|---|
-| yadek_dfftspc_1 | rising-edge TSPC D flip-flop, Q and QN | 11 |
-| yadek_dffetspc_1 | rising-edge E-TSPC D flip-flop, Q and QN | 11 |
+| yadek_dfftspc_1 | rising-edge TSPC D flip-flop, Q and QN | 12 |
+| yadek_dffetspc_1 | rising-edge E-TSPC D flip-flop, Q and QN | 12 |
 | yadek_buf_4 | clock buffer, X = A | 8 |
 | yadek_div23pt_1 | E-TSPC divide-by-2 (DC = 1) or 3 (DC = 0) with a pMOS switch on DC | 18 |
 | yadek_div23hd_1 | TSPC divide-by-2 (MC = 1) or 3 (MC = 0) with a header on DFF1's first stage | 22 |
