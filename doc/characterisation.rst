@@ -35,7 +35,7 @@ What is measured
    * - figure
      - method
    * - delay and transition tables
-     - 5 input transitions (0.01 to 0.16 ns) by 5 loads; one run a transition, with one copy of the cell for each load, at a 10 ps largest step (the second-method test below holds the delay to a 0.1 ps run)
+     - 5 input transitions (0.01 to 0.16 ns) by 5 loads; one run a transition, with one copy of the cell for each load, at a 10 ps largest step (the second-method test below holds the delay to a 0.1 ps run). In the flip-flops' tables Q and QN carry the same load at every point. Each output has an output stage of its own, so its delay and transition hold within 5 % or 2 ps whatever the other output carries between the smallest and the largest load of the table
    * - internal energy
      - supply charge of each copy over the event's window, less the charge of a baseline and, where an output rises, its load's C V\ :sup:`2`. In the flip-flops' tables the baseline is a copy that gets the same clock with D held at the level the edge captures, so that it ends in the same state with no output event; the ratioed stages of yadek_dffetspc_1 draw a static current that changes across the edge, and a static current taken from one side of the edge would be wrong on the other. For input pins and the dividers the baseline is the settled static current at the end of the window times the window's length. The energy is given on the output pin's group for the clocked or input event, and on an input pin for an event that moves no output
    * - pin capacitance

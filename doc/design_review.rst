@@ -222,3 +222,8 @@ Defects found after the first release's cells
      - high
      - D moves in either phase in the transition search; pulse widths use the 10 % push-out.
      - ``tests/simulation/test_clock_limits.py``
+   * - 27
+     - QN was an inverter on Q, so CK to QN followed Q's load: 826 ps with Q at 24 fF against 468 ps in the table for yadek_dffetspc_1 at slow_1p08V_125C.
+     - high
+     - QN is driven from the stage-3 node through an inverter of its own; both flip-flops are 12 sites.
+     - ``tests/simulation/test_output_loads.py``

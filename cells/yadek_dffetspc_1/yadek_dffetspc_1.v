@@ -7,11 +7,11 @@ module yadek_dffetspc_1 (Q, QN, CK, D);
   assign QN = !Q;
   always @(posedge CK) Q <= D;
   specify
-    $width(posedge CK, 0.0950);
+    $width(posedge CK, 0.1114);
     $width(negedge CK, 0.0905);
-    $setup(D, posedge CK, 0.0473);
-    $hold(posedge CK, D, 0.0445);
-    (posedge CK => (Q : D)) = (0.0919, 0.2005);
-    (posedge CK => (QN : D)) = (0.3102, 0.1609);
+    $setup(D, posedge CK, 0.0500);
+    $hold(posedge CK, D, 0.0500);
+    (posedge CK => (Q : D)) = (0.1011, 0.2171);
+    (posedge CK => (QN : D)) = (0.2370, 0.1370);
   endspecify
 endmodule

@@ -7,11 +7,11 @@ module yadek_dfftspc_1 (Q, QN, CK, D);
   assign QN = !Q;
   always @(posedge CK) Q <= D;
   specify
-    $width(posedge CK, 0.0965);
-    $width(negedge CK, 0.0891);
-    $setup(D, posedge CK, 0.0746);
-    $hold(posedge CK, D, 0.0363);
-    (posedge CK => (Q : D)) = (0.1053, 0.1278);
-    (posedge CK => (QN : D)) = (0.2029, 0.1757);
+    $width(posedge CK, 0.1151);
+    $width(negedge CK, 0.0920);
+    $setup(D, posedge CK, 0.0719);
+    $hold(posedge CK, D, 0.0445);
+    (posedge CK => (Q : D)) = (0.1170, 0.1366);
+    (posedge CK => (QN : D)) = (0.1835, 0.1419);
   endspecify
 endmodule

@@ -6,6 +6,4 @@ module yadek_tie_1 (HI, LO);
   assign LO = 1'b0;
   specify
   endspecify
-  specify
-  endspecify
 endmodule
