@@ -49,13 +49,13 @@ What is measured
    * - maximum CK transition
      - the slowest CK edge, up to 5 ns, at which the flip-flop still captures 0, 1 and 0 at a 50 ns period (20 MHz, the lowest working frequency that the specification allows), once with D changing in the middle of each CK low phase and once in the middle of each CK high phase, in both directions. Q and QN are sampled after every fall of CK, where a slow edge lets stage 2 precharge while stage 3 still evaluates, so a change of D during CK high can reach Q
 
-The divide-by-2/3 cells have no reset, so every run sets the stored state by ``.ic`` on the nets that hold it while CK is low (C1 = !Q1, C2 = !Q2 and Q in yadek_div23pt_1, Q1B, Z2 and Q in yadek_div23hd_1). The tables start in state 10, the one state in which the mode pin decides the next one, and take each entry as the slower of the two modes.
+The divide-by-2/3 cells have no reset, so every run sets the stored state by ``.ic`` on the nets that hold it while CK is low (C1 = !Q1, C2 = !Q2 and Q in yadek_div23pt_1, Q1B, Z2 and Q in yadek_div23hd_1). The tables start in state 10, the one state in which the mode pin decides the next one, and take each entry as the slower of the two modes. CK runs at a 4 ns period in the tables, so that every edge of Q has ended, within 10 % of its rail, before CK falls, and a table run in which one has not stops the characterisation.
 
 The setup and hold of the mode pin (DC or MC) are found by bisection on the time of its change against the rising edge of CK, with Q required to follow the model within 10 % of a rail after every edge, and, wherever the model keeps Q, never to move by half its swing. A push-out criterion has nothing to measure here, because a late mode change gives a wrong or missing edge. Each run starts in the power-up state 00 that the start nets of ``signoff/yadek.toml`` give, and two lead-in edges take the cell to state 10. The lead-in edges and the judged edge come at a 4 ns period, so that the stacks' inner nodes leak through a 2 ns CK low phase, and two more edges follow at 2 ns; Q is judged over all five, with a 1 fF load and a 10 ps largest step. A violation shows as a runt pulse on Q, which a state set by ``.ic`` alone and a 6 fF load both hide: from such a start the DC hold of yadek_div23pt_1 rising came out at -10.2 ps at typ_1p20V_25C, where the cell fails at -4.9 ps after a clocked lead-in.
 
 A setup is bisected from two starts and Liberty takes the later: with the mode pin at its old level through the lead-in (steady), and with the pin at its new level through the lead-in and at its old level only from the middle of the low phase before the judged edge (pulse). In the pulse start the first stage of DFF2 has had little time at the old level, and in yadek_div23hd_1 that made the setup of MC falling 5 ps longer at typ_1p20V_25C. In yadek_div23hd_1 every setup and hold also runs from DFF1's gated nodes (VV, N1 and X1) at 0 V by ``.ic``, as after a long divide-by-2, while the steady and pulse starts set VV to VDD; without either ``.ic`` the operating point with MC = 1 already drains VV to 0 V. Both ends of every bracket are tried first, and a bracket that holds no fail, or no pass, stops the characterisation (``tests/test_characterise.py`` holds such a bracket and checks the start, lead-in and load of each run).
 
-Their leakage is the DC operating point with CK and the mode pin held, from both stored states, reported for each state that the operating point holds with Q at a rail. Their Liberty has two ``ff`` groups: DFF1's ``next_state`` names the output pin (``"Q"``, and ``"Q | MC"`` in yadek_div23hd_1), because OpenSTA warns when a ``next_state`` names the variable of a later group, and DFF2's is ``"!IQ & (!IQ1 | DC)"`` (MC in yadek_div23hd_1).
+Their leakage is taken from states that the clocked cell reaches. From the power-up state the clock runs at 2 ns with 50 ps edges in each mode and stops after 6, 7 or 8 rising edges, either high or after the next fall, and the supply current is averaged over the last nanosecond of a 25 ns rest. Stops that leave CK, the mode pin and Q at the same levels are averaged into one Liberty state. In divide-by-3 two states (00 and 10) leave Q low, and Liberty has no name for DFF1's state. Their Liberty has two ``ff`` groups: DFF1's ``next_state`` names the output pin (``"Q"``, and ``"Q | MC"`` in yadek_div23hd_1), because OpenSTA warns when a ``next_state`` names the variable of a later group, and DFF2's is ``"!IQ & (!IQ1 | DC)"`` (MC in yadek_div23hd_1).
 
 The clock buffer's output transition into four flip-flop CK pins, at its slowest tabled input transition, must stay inside the flip-flop's maximum CK transition at each corner; ``python3 -m yadek.characterise`` checks it and fails otherwise.
 
@@ -112,7 +112,7 @@ At typ_1p20V_25C the maximum CK transition of both flip-flops is set by a change
 Static current of the ratioed cells
 -----------------------------------
 
-The E-TSPC stages are ratioed, so yadek_dffetspc_1 and yadek_div23pt_1 draw a static current wherever a ratioed stage fights. The Liberty leakage states of ``make characterise`` (the same run as above) give, in uA:
+The E-TSPC stages are ratioed, so yadek_dffetspc_1 and yadek_div23pt_1 draw a static current wherever a ratioed stage fights. The Liberty leakage states of the characterisation on the commit that took the dividers' leakage from clocked runs give, in uA:
 
 .. list-table::
    :header-rows: 1
@@ -124,20 +124,25 @@ The E-TSPC stages are ratioed, so yadek_dffetspc_1 and yadek_div23pt_1 draw a st
      - 63.3
      - 35.1
    * - yadek_dffetspc_1, CK high, Q low (stage 3 fights)
-     - 109.5
-     - 58.4
+     - 109.6 to 111.4
+     - 58.4 to 59.3
    * - yadek_dffetspc_1, CK low, D low, or CK high, Q high
      - 0.0 to 1.8
      - 0.0 to 0.6
-   * - yadek_div23pt_1, CK high, DC low, Q low
-     - 144.5
-     - 81.9
-   * - yadek_div23pt_1, CK high, DC high, Q high
-     - 39.0
-     - 26.5
-   * - yadek_div23pt_1, CK low
+   * - yadek_div23pt_1, CK low, Q high (stage 1 of DFF2 fights)
+     - 63.3
+     - 35.1
+   * - yadek_div23pt_1, CK high, in states 01 and 10 (one stage 3 fights)
+     - 109.4 to 109.6
+     - 58.4 to 58.5
+   * - yadek_div23pt_1, CK high, DC low, Q low (the mean of states 00 and 10)
+     - 162.3
+     - 86.7
+   * - yadek_div23pt_1, CK low, Q low
+     - 0.002
      - 0.003
-     - 0.001
+
+In divide-by-3, state 00 with CK high draws twice the current of state 10 (216 against 108 uA at typ_1p20V_25C, in a scratch run of the clocked cell 25 ns after the stop, not committed), because both stage 3s fight. Liberty cannot name DFF1's state, so it carries the mean of the two.
 
 The energy of a Q rise plus a Q fall of yadek_dffetspc_1 at the middle of its tables is 7.0 fJ at typ_1p20V_25C and 5.9 fJ at slow_1p08V_125C, against a baseline copy that ends in the same state. ``signoff run`` measures the same sum again in its arcs check, from the supply charge over a window that begins some 60 to 90 ps before the clock edge, less the static current at the end of the window over the whole window. For this cell that subtraction takes the current of the state after the edge over the part of the window before it, where another state's current flows: at typ_1p20V_25C, 10 ps and 1 fF, the check once measured 2.99 fJ where the table gave 6.5 fJ (6.6 fJ now), and passed it. A static current taken from before the edge, which the flip-flops' tables used before the baseline copy, gave -16.3 fJ there and failed the check.
 

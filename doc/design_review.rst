@@ -227,3 +227,8 @@ Defects found after the first release's cells
      - high
      - QN is driven from the stage-3 node through an inverter of its own; both flip-flops are 12 sites.
      - ``tests/simulation/test_output_loads.py``
+   * - 28
+     - yadek_div23pt_1's tables ended Q's slowest fall at the fall of CK (545 against 648 ps), and its leakage took states from operating points that the clocked cell never holds (39 against 109 uA).
+     - high
+     - CK stays high 2 ns in the dividers' tables; leakage comes from clocked runs.
+     - ``tests/simulation/test_divider_conditions.py``

@@ -279,6 +279,17 @@ def test_specify_from_the_typical_table(tmp_path):
     assert write_specify(verilog, parse(text)) == written
 
 
+def test_specify_replaces_an_empty_block(tmp_path):
+    # a model whose block is empty, as the tie cell's is, keeps one block however often it is written
+    text = write_library("typ_1p20V_25C", {"yadek_buf_4": buffer_results()}, {"yadek_buf_4": 11.2896})
+    verilog = tmp_path / "yadek_buf_4.v"
+    verilog.write_text("module yadek_buf_4 (X, A);\n  output X;\n  input A;\n  assign X = A;\n  specify\n  endspecify\nendmodule\n")
+    written = write_specify(verilog, parse(text))
+    assert written.count("\n  specify\n") == 1 and written.count("endspecify") == 1
+    verilog.write_text(written)
+    assert write_specify(verilog, parse(text)) == written
+
+
 def test_specify_for_a_cell_missing_from_the_liberty(tmp_path):
     text = write_library("typ_1p20V_25C", {"yadek_buf_4": buffer_results()}, {"yadek_buf_4": 11.2896})
     verilog = tmp_path / "other.v"
@@ -609,3 +620,89 @@ def test_pulse_delays_of_a_pulse_that_never_crosses_half_the_swing(monkeypatch, 
 
     monkeypatch.setattr(cell, "simulate", simulate)
     assert cell.pulse_delays("low", 0.005, "never") == [None, None]
+
+
+# divider tables and leakage
+
+def made_up_table_run(cell, unfinished=None):
+    # every figure of a table run, with Q at the finished level when CK falls but for one measured edge
+    def simulate(tag, body, commands, results):
+        values = {}
+        for name in results:
+            if name.startswith("l"):
+                level = cell.vdd if name[1:].startswith("rise") else 0.0
+                values[name] = (cell.vdd - level) if name[1:] == unfinished else level
+            else:
+                values[name] = 1e-10
+        return values
+    return simulate
+
+
+@pytest.mark.parametrize("unfinished", [None, "fall9", "rise0"])
+def test_divider_table_refuses_an_edge_that_ends_after_ck_falls(monkeypatch, unfinished):
+    from yadek.characterise import Divider
+
+    cell = Divider("yadek_div23pt_1", "slow_1p08V_125C")
+    monkeypatch.setattr(cell, "simulate", made_up_table_run(cell, unfinished))
+    if unfinished is None:
+        assert len(cell.table(4)["transition_fall"]) == len(cell.loads)
+    else:
+        with pytest.raises(SimulationError, match="has not finished its edge"):
+            cell.table(4)
+
+
+def test_divider_table_keeps_ck_high_for_2_ns():
+    from yadek.characterise import NS, Divider, HeaderDivider
+
+    assert Divider.table_period / 2 == HeaderDivider.table_period / 2 == 2 * NS
+
+
+def made_up_leakage_run(cell, currents, wrong_q=None):
+    # Q at the model's level after each stop, and the supply current that currents gives for
+    # (CK, mode, rises); wrong_q names one stop whose Q is at the other rail
+    def simulate(tag, body, commands, results):
+        values, j = {}, 0
+        for ck in (0, 1):
+            for mode in (0, 1):
+                for rises in cell.leakage_rises:
+                    level = cell.state_after(rises, mode)[1]
+                    if (ck, mode, rises) == wrong_q:
+                        level = 1 - level
+                    values[f"q{j}"] = level * cell.vdd
+                    values[f"i{j}"] = -currents(ck, mode, rises)
+                    j += 1
+        return values
+    return simulate
+
+
+def test_divider_state_after_power_up():
+    from yadek.characterise import Divider
+
+    cell = Divider("yadek_div23pt_1", "typ_1p20V_25C")
+    assert [cell.state_after(rises, 0) for rises in (6, 7, 8)] == [(0, 0), (0, 1), (1, 0)]
+    assert [cell.state_after(rises, 1) for rises in (6, 7, 8)] == [(1, 0), (0, 1), (1, 0)]
+
+
+@pytest.mark.parametrize("first, third", [(216e-6, 108e-6), (108e-6, 216e-6)])
+def test_divider_leakage_averages_the_stops_with_the_same_levels(monkeypatch, first, third):
+    # in divide-by-3 the stops after 6 and 8 edges both leave Q low (states 00 and 10), in either order
+    from yadek.characterise import Divider
+
+    cell = Divider("yadek_div23pt_1", "typ_1p20V_25C")
+    table = {6: first, 7: 40e-6, 8: third}
+    currents = lambda ck, mode, rises: table[rises] if ck and not mode else 1e-9
+    monkeypatch.setattr(cell, "simulate", made_up_leakage_run(cell, currents))
+    states = {s["when"]: s["value"] for s in cell.leakage()}
+    assert set(states) == {f"{c}&{m}&{q}" for c in ("CK", "!CK") for m in ("DC", "!DC") for q in ("Q", "!Q")}
+    assert states["CK&!DC&!Q"] == pytest.approx((216e-6 + 108e-6) / 2 * cell.vdd * 1e12)
+    assert states["CK&!DC&Q"] == pytest.approx(40e-6 * cell.vdd * 1e12)
+    assert states["!CK&!DC&Q"] == pytest.approx(1e-9 * cell.vdd * 1e12)
+
+
+def test_divider_leakage_refuses_a_stop_off_the_model(monkeypatch):
+    from yadek.characterise import HeaderDivider
+
+    cell = HeaderDivider("yadek_div23hd_1", "typ_1p20V_25C")
+    monkeypatch.setattr(cell, "simulate", made_up_leakage_run(cell, lambda *args: 1e-9, wrong_q=(1, 1, 7)))
+    with pytest.raises(SimulationError, match="where the model gives"):
+        cell.leakage()

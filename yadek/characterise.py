@@ -648,7 +648,9 @@ class Divider(Cell):
     # state by .ic on the nets that hold it while CK is low (C1 = !Q1, C2 = !Q2, and Q)
     loads = [0.001, 0.003, 0.006, 0.012, 0.024]
     period = 2 * NS
-    table_period = 2 * NS
+    # CK stays high for 2 ns in the tables, so that the slow fall of Q at the largest load ends before CK
+    # falls; at slow_1p08V_125C a 1 ns high phase cut that edge short and its transition by 16 %
+    table_period = 4 * NS
     lead_period = 4 * NS
     constraint_step = TABLE_STEP
     mode_pin = "DC"
@@ -663,11 +665,13 @@ class Divider(Cell):
     # power_up is the state that the start nets of the sign-off configuration give
     start = (1, 0)
     power_up = (0, 0)
-    # the net that holds !Q2 while CK is low, and the nets that a header leaves to leakage
-    output_store = "c2"
+    # the nets that a header leaves to leakage
     gated_nets = ()
     constraint_starts = ("steady",)
     supply_nets = ()
+    leakage_rises = (6, 7, 8)
+    leakage_rest = 25 * NS
+    leakage_step = 100e-12
 
     def jobs(self):
         job = lambda task, *args: Job(self.name, self.corner.name, task, args)
@@ -736,7 +740,7 @@ class Divider(Cell):
             edges += [(t, slew), (t + period / 2, slew)]
         body = waveform("CK", "ck", 0, edges, vdd)
         commands = [tran(starts[-1] + period, TABLE_STEP)]
-        results = []
+        results, ends = [], []
         half = period / 2
         for mode in (0, 1):
             body += f"VM{mode} m{mode} 0 {mode * vdd}\n"
@@ -756,9 +760,15 @@ class Divider(Cell):
                         f"targ v(q{c}) val={high} {direction}=1 td={starts[k]}",
                         f"meas tran e{tag} integ i(vdd{c}) from={starts[k]} to={starts[k] + half}",
                         f"meas tran s{tag} avg i(vdd{c}) from={starts[k] + half - 0.1 * NS} to={starts[k] + half}",
+                        f"meas tran l{tag} find v(q{c}) at={starts[k] + half}",
                     ]
-                    results += [f"d{tag}", f"t{tag}", f"e{tag}", f"s{tag}"]
+                    results += [f"d{tag}", f"t{tag}", f"e{tag}", f"s{tag}", f"l{tag}"]
+                    ends.append((tag, vdd if direction == "rise" else 0.0, load, mode))
         values = self.simulate(f"table_{index}", body, commands, results)
+        for tag, level, load, mode in ends:
+            if abs(values[f"l{tag}"] - level) > LEVEL * vdd:
+                raise SimulationError(f"{self.name} at {self.corner.name}: Q has not finished its edge when CK falls, "
+                                      f"at {slew} ns, {load} pF, {self.mode_pin} = {mode}")
         rows = {key: [] for key in ("delay_rise", "delay_fall", "transition_rise", "transition_fall",
                                      "energy_rise", "energy_fall")}
         for j, load in enumerate(self.loads):
@@ -869,33 +879,49 @@ class Divider(Cell):
                 for pin, name in (("ck", "CK"), ("m", self.mode_pin))}
 
     def leakage(self):
-        # the DC operating point with CK and the mode pin held, from both stored states; each state the
-        # point holds is reported once, by the levels of CK, the mode pin and Q
+        # each state that the clocked cell reaches: from the power-up state the clock runs at its period and
+        # stops, high or after its next fall, after 6, 7 or 8 rising edges in each mode, and the current is
+        # averaged over the last ns of a 25 ns rest. A DC operating point can settle with the ratioed stages
+        # in a state that the clocked cell never holds, or with dynamic nodes at mid-rail, so it is not used.
+        # Stops that leave CK, the mode pin and Q at the same levels are averaged, as Liberty has no name for
+        # DFF1's state
         vdd = self.vdd
-        body, commands, results, cases = "", ["op"], [], []
+        body, commands, results, stops = "", [], [], []
         for ck in (0, 1):
             for mode in (0, 1):
-                for q2 in (0, 1):
-                    j = len(cases)
-                    body += f"VCK{j} ck{j} 0 {ck * vdd}\nVM{j} m{j} 0 {mode * vdd}\n"
-                    body += self.instance(j, f"q{j}", f"ck{j}", f"m{j}")
-                    body += f".nodeset v(q{j})={q2 * vdd} v(x{j}.{self.output_store})={(1 - q2) * vdd}\n"
-                    commands += [f"let i{j} = i(vdd{j})", f"let q{j} = v(q{j})"]
+                for rises in self.leakage_rises:
+                    j = len(stops)
+                    edges = []
+                    for k, t in enumerate(self.starts(rises)):
+                        edges.append((t, self.clock_slew))
+                        if k < rises - 1 or not ck:
+                            edges.append((t + self.period / 2, self.clock_slew))
+                    end = edges[-1][0] + full_swing(self.clock_slew) + self.leakage_rest
+                    body += waveform(f"CK{j}", f"ck{j}", 0, edges, vdd) + f"VM{j} m{j} 0 {mode * vdd}\n"
+                    body += self.instance(j, f"q{j}", f"ck{j}", f"m{j}", self.power_up)
+                    commands += [f"meas tran i{j} avg i(vdd{j}) from={end - NS} to={end}",
+                                 f"meas tran q{j} find v(q{j}) at={end}"]
                     results += [f"i{j}", f"q{j}"]
-                    cases.append((ck, mode))
+                    stops.append((ck, mode, rises, end))
+        commands.insert(0, tran(max(stop[-1] for stop in stops) + 0.1 * NS, self.leakage_step))
         values = self.simulate("leakage", body, commands, results)
         states = {}
-        for j, (ck, mode) in enumerate(cases):
+        for j, (ck, mode, rises, _) in enumerate(stops):
+            level = self.state_after(rises, mode)[1]
             q = values[f"q{j}"]
-            if LEVEL * vdd < q < (1 - LEVEL) * vdd:
-                continue
-            level = int(q > vdd / 2)
+            if abs(q - level * vdd) > LEVEL * vdd:
+                raise SimulationError(f"{self.name}: Q at {q:.3f} V after {rises} edges with {self.mode_pin} = {mode}, "
+                                      f"where the model gives {level}")
             when = "&".join([("CK" if ck else "!CK"), (self.mode_pin if mode else "!" + self.mode_pin),
                              ("Q" if level else "!Q")])
-            states.setdefault(when, -values[f"i{j}"] * vdd * 1e12)
-        if not states:
-            raise SimulationError(f"{self.name}: no operating point settled with Q at a rail")
-        return [{"when": when, "value": value} for when, value in sorted(states.items())]
+            states.setdefault(when, []).append(-values[f"i{j}"] * vdd * 1e12)
+        return [{"when": when, "value": sum(powers) / len(powers)} for when, powers in sorted(states.items())]
+
+    def state_after(self, rises, mode):
+        q1, q2 = self.power_up
+        for _ in range(rises):
+            q1, q2 = divider_next(q1, q2, mode, self.header)
+        return q1, q2
 
     def assemble(self, results):
         rows, max_transition = self.clocked_tables(results)
@@ -931,7 +957,6 @@ class HeaderDivider(Divider):
     mode_pin = "MC"
     header = True
     state_nets = {"q1b": lambda q1, q2: 1 - q1, "z2": lambda q1, q2: 1 - q2, "q": lambda q1, q2: q2}
-    output_store = "z2"
     gated_nets = ("vv", "n1", "x1")
     supply_nets = ("vv",)
     constraint_starts = ("steady", "gated")

@@ -224,7 +224,7 @@ def write_specify(verilog, library):
     cells = {c[1][0]: c for c in children(library, "cell")}
     if name not in cells:
         raise ViewError(f"the typical Liberty has no cell {name}")
-    body = re.sub(r"\n  specify\n.*?\n  endspecify", "", text, flags=re.S)
+    body = re.sub(r"\n  specify\n.*?  endspecify", "", text, flags=re.S)
     body = "\n".join(line for line in body.splitlines() if line not in (SPECIFY_NOTE, "`timescale 1ns/1ps"))
     if "\nendmodule" not in body:
         raise ViewError(f"{verilog} has no endmodule")
