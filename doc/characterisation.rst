@@ -22,6 +22,8 @@ Corners and runs
      - 1.08
      - 125
 
+The library is characterised and verified at these two corners only. No other supply voltage or temperature is claimed.
+
 Each ngspice run uses one thread and its own folder under ``build/char/CELL/CORNER/``, with the kit's ``.spiceinit`` beside the deck. The runs are spread over a process pool with one worker a core. Every search is a bisection of 8 steps after both ends of its bracket have been tried; a bracket that passes or fails at both ends stops the characterisation. So does a run whose ngspice exits non-zero, reports an error or a failed measurement, or leaves a result unprinted, and the message names the cell, the corner and the run folder. Nothing in the runs is random. The decks set ``chgtol=1e-18``, because the dynamic nodes hold a few femtofarads, and ``reltol=1e-4``.
 
 Input edges are straight ramps whose 20 to 80 % time is the table's transition; two edges closer than a ramp add, so a short pulse stops short of the rail. Delays are taken at 50 % and transitions from 20 to 80 %, in ns and pF, as in the kit's Liberty.
@@ -43,15 +45,15 @@ What is measured
    * - leakage
      - DC operating point in each input state; a flip-flop state that the operating point does not hold is taken from a transient that captures Q and rests for 2 ns with CK and D at the state's levels
    * - setup and hold of D
-     - bisection on the data edge's time to CK, against a 10 % push-out of CK to Q from a run with D settled, with 50 ps edges on CK and D, at a 10 ps largest step
+     - bisection on the data edge's time to CK, against a 10 % push-out of CK to Q from a run with D settled, with 50 ps edges on CK and D, at a 10 ps largest step. Liberty carries one value for each, which holds at 50 ps CK and data edges. Faster edges need a longer hold of D falling than Liberty gives
    * - minimum pulse width of CK
-     - bisection on the width of the high and of the low phase, at 50 % and with 50 ps edges, in a 1 ns period whose other phase carries the change of D. The criterion is the push-out of the setups and holds: both captures (Q rising and Q falling) keep CK to Q within 10 % of the same edge at 50 % duty, and Q and QN are at their rails when CK next rises. Liberty carries the passing end plus 12 %, because ``signoff run`` judges a pulse whose edges take part of its width with a waveform of its own
+     - bisection on the width of the high and of the low phase, at 50 % and with 50 ps edges, in a 1 ns period whose other phase carries the change of D. The criterion is the push-out of the setups and holds: both captures (Q rising and Q falling) keep CK to Q within 10 % of the same edge at 50 % duty, and Q and QN are at their rails when CK next rises. Liberty carries the passing end plus 12 %, because ``signoff run`` judges a pulse whose edges take part of its width with a waveform of its own. Liberty carries one value for each phase, which holds at 50 ps edges
    * - maximum CK transition
      - the slowest CK edge, up to 5 ns, at which the flip-flop still captures 0, 1 and 0 at a 50 ns period (20 MHz, the lowest working frequency that the specification allows), once with D changing in the middle of each CK low phase and once in the middle of each CK high phase, in both directions. Q and QN are sampled after every fall of CK, where a slow edge lets stage 2 precharge while stage 3 still evaluates, so a change of D during CK high can reach Q
 
 The divide-by-2/3 cells have no reset, so every run sets the stored state by ``.ic`` on the nets that hold it while CK is low (C1 = !Q1, C2 = !Q2 and Q in yadek_div23pt_1, Q1B, Z2 and Q in yadek_div23hd_1). The tables start in state 10, the one state in which the mode pin decides the next one, and take each entry as the slower of the two modes. CK runs at a 4 ns period in the tables, so that every edge of Q has ended, within 10 % of its rail, before CK falls, and a table run in which one has not stops the characterisation.
 
-The setup and hold of the mode pin (DC or MC) are found by bisection on the time of its change against the rising edge of CK, with Q required to follow the model within 10 % of a rail after every edge, and, wherever the model keeps Q, never to move by half its swing. A push-out criterion has nothing to measure here, because a late mode change gives a wrong or missing edge. Each run starts in the power-up state 00 that the start nets of ``signoff/yadek.toml`` give, and two lead-in edges take the cell to state 10. The lead-in edges and the judged edge come at a 4 ns period, so that the stacks' inner nodes leak through a 2 ns CK low phase, and two more edges follow at 2 ns; Q is judged over all five, with a 1 fF load and a 10 ps largest step. A violation shows as a runt pulse on Q, which a state set by ``.ic`` alone and a 6 fF load both hide: from such a start the DC hold of yadek_div23pt_1 rising came out at -10.2 ps at typ_1p20V_25C, where the cell fails at -4.9 ps after a clocked lead-in.
+The setup and hold of the mode pin (DC or MC) are found by bisection on the time of its change against the rising edge of CK, with Q required to follow the model within 10 % of a rail after every edge, and, wherever the model keeps Q, never to move by half its swing. A push-out criterion has nothing to measure here, because a late mode change gives a wrong or missing edge. Each run starts in the power-up state 00 that the start nets of ``signoff/yadek.toml`` give, and two lead-in edges take the cell to state 10. The lead-in edges and the judged edge come at a 4 ns period, so that the stacks' inner nodes leak through a 2 ns CK low phase, and two more edges follow at 2 ns; Q is judged over all five, with a 1 fF load, 50 ps edges on CK and the mode pin, and a 10 ps largest step. Liberty carries one value for each, which holds at 50 ps edges. Faster edges need a longer hold of DC and MC falling than Liberty gives. A violation shows as a runt pulse on Q, which a state set by ``.ic`` alone and a 6 fF load both hide: from such a start the DC hold of yadek_div23pt_1 rising came out at -10.2 ps at typ_1p20V_25C, where the cell fails at -4.9 ps after a clocked lead-in.
 
 A setup is bisected from two starts and Liberty takes the later: with the mode pin at its old level through the lead-in (steady), and with the pin at its new level through the lead-in and at its old level only from the middle of the low phase before the judged edge (pulse). In the pulse start the first stage of DFF2 has had little time at the old level, and in yadek_div23hd_1 that made the setup of MC falling 5 ps longer at typ_1p20V_25C. In yadek_div23hd_1 every setup and hold also runs from DFF1's gated nodes (VV, N1 and X1) at 0 V by ``.ic``, as after a long divide-by-2, while the steady and pulse starts set VV to VDD; without either ``.ic`` the operating point with MC = 1 already drains VV to 0 V. Both ends of every bracket are tried first, and a bracket that holds no fail, or no pass, stops the characterisation (``tests/test_characterise.py`` holds such a bracket and checks the start, lead-in and load of each run).
 

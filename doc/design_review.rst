@@ -232,3 +232,8 @@ Defects found after the first release's cells
      - high
      - CK stays high 2 ns in the dividers' tables; leakage comes from clocked runs.
      - ``tests/simulation/test_divider_conditions.py``
+   * - 29
+     - The documents named two corners without saying that no other is claimed, gave single constraints without their edge rate, and left the block's constraints unexplained.
+     - low
+     - The characterisation page, the README and the block page state each limit once.
+     - Documents only

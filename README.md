@@ -1,6 +1,6 @@
 # yadek
 
-yadek is a standard-cell library for the IHP SG13G2 130 nm process at 1.2 V, built from the kit's thin-oxide devices (sg13_lv_nmos, sg13_lv_pmos) on a seven-track template 2.94 um high. Its central cells are single-phase-clock flip-flops and divide-by-2/3 prescalers for high-speed dividers. The library comes with KLayout QA decks that judge a cell library for routability and for dynamic-logic hazards.
+yadek is a standard-cell library for the IHP SG13G2 130 nm process at 1.2 V, built from the kit's thin-oxide devices (sg13_lv_nmos, sg13_lv_pmos) on a seven-track template 2.94 um high. It is characterised and verified at two corners only, typ_1p20V_25C (tt, 1.20 V, 25 C) and slow_1p08V_125C (ss, 1.08 V, 125 C); no other supply voltage or temperature is claimed. Its central cells are single-phase-clock flip-flops and divide-by-2/3 prescalers for high-speed dividers. The library comes with KLayout QA decks that judge a cell library for routability and for dynamic-logic hazards.
 
 Every cell is described in Python (`cells/NAME/layout.py`), which writes a Magic script; Magic draws the cell in batch and writes its GDS and `.mag` views. The LEF abstract is written from the GDS: each pin is the Metal1 under its label and all other Metal1 is an obstruction, so the abstract names no layer below Metal1. Schematics (`cells/NAME/NAME.spice`) are written apart from the layout.
 
