@@ -169,43 +169,43 @@ The pitch is set from the block's supply current. The current of each instance w
      - 22.79
      - 22.79
    * - clock_buf
-     - 104.07
+     - 104.08
      - 102.70
    * - pt_div23
-     - 87.42
-     - 85.02
+     - 87.43
+     - 84.98
    * - pt_stage_a
-     - 54.74
-     - 53.68
+     - 56.28
+     - 55.39
    * - pt_stage_b
-     - 47.80
-     - 45.80
+     - 48.95
+     - 47.16
    * - pt_nor
-     - 2.25
-     - 2.27
-   * - pt_nand
-     - 1.64
-     - 0.01
-   * - hd_div23
-     - 32.60
-     - 29.46
-   * - hd_stage_a
-     - 16.44
-     - 18.49
-   * - hd_stage_b
-     - 6.81
-     - 7.65
-   * - hd_nor
      - 2.27
      - 2.28
+   * - pt_nand
+     - 1.65
+     - 0.01
+   * - hd_div23
+     - 32.71
+     - 29.57
+   * - hd_stage_a
+     - 18.20
+     - 20.47
+   * - hd_stage_b
+     - 7.54
+     - 8.48
+   * - hd_nor
+     - 2.28
+     - 2.29
    * - hd_nand
-     - 2.58
+     - 2.59
      - 0.01
    * - block
-     - 381.4
-     - 370.2
+     - 386.8
+     - 376.2
 
-``python3 -m block.div89.rails`` then cuts every rail of the routed block at the straps of its net and adds, for each segment, the current of the cells that touch it, each cell's current taken to enter the rail evenly over its width. The worst segment carries 0.098 mA, on the VDD rail at y = 8.82 between the straps at x = 7.44 and 12.24 (MODE = 1), almost all of it from clock_buf, against the limit of 0.2 mA. The segment sum is an upper bound, because a segment with a strap at each end passes part of its current to each. On the same basis a window of 4.80 um on a rail shared by two rows can never collect more than 0.18 mA in any placement (clock_buf and 0.96 um of clock_inv in one row, clock_inv and 3.36 um of a yadek_dffetspc_1 in the other), so the pitch holds when the placement changes. ``make test`` runs ``make block-supply`` on every build, and ``rails.py`` exits 1 when a segment carries more than 0.2 mA and 2 when its inputs are missing or do not parse.
+``python3 -m block.div89.rails`` then cuts every rail of the routed block at the straps of its net and adds, for each segment, the current of the cells that touch it, each cell's current taken to enter the rail evenly over its width. The worst segment carries 0.106 mA, on the VDD rail at y = 8.82 between the straps at x = 7.44 and 12.24 (MODE = 1), almost all of it from clock_buf, against the limit of 0.2 mA. The segment sum is an upper bound, because a segment with a strap at each end passes part of its current to each. On the same basis a window of 4.80 um on a rail shared by two rows can never collect more than 0.18 mA in any placement (clock_buf and 0.96 um of clock_inv in one row, clock_inv and 3.36 um of yadek_div23pt_1, the densest of the other cells, in the other), so the pitch holds when the placement changes. ``make test`` runs ``make block-supply`` on every build, and ``rails.py`` exits 1 when a segment carries more than 0.2 mA and 2 when its inputs are missing or do not parse.
 
 The slow corner was not run for this figure. Its 1.6 GHz row at 1.08 V draws less charge per second than the typical 2.5 GHz row.
 
@@ -214,7 +214,7 @@ Results
 
 ``make block NUM_CORES=3`` runs the flow to ``build/block/6_final.odb`` and ``build/block/6_final.gds`` (OpenROAD-flow-scripts' ``finish`` target from ``$FLOW_HOME``, with its work folder in ``build/block/work``), checks the final netlist, and copies the results with ``6_final.def`` and ``6_final.v`` to ``build/block``. The placement and the detailed router's seed (``OR_SEED = 1``) are fixed, and two runs gave the same routed database. Nothing under ``build/`` is committed.
 
-The figures below come from one run of ``make block NUM_CORES=3``, whose logs are in ``build/block/work/logs/yadek/div89/base``. That run read the Liberty of the inverter, NAND2, NOR2 and tie cell before they were committed. The flow of ``make test`` on the commit that added them, with the Liberty characterised again at the 10 ps step, wrote the same ``6_final.def``.
+The figures below come from one run of ``make block NUM_CORES=4`` on the 12-site flip-flops, whose logs are in ``build/block/work/logs/yadek/div89/base``, and from the ``signoff run`` of ``make all`` on the commit that took the dividers' leakage from clocked runs.
 
 .. list-table::
    :header-rows: 1
@@ -229,22 +229,22 @@ The figures below come from one run of ``make block NUM_CORES=3``, whose logs ar
      - 26.88 x 17.64 um, 56 sites by 6 rows
      - ``CORE_AREA``
    * - instances
-     - 14 of the netlist, 6 taps, 200 fill cells
+     - 14 of the netlist, 6 taps, 196 fill cells
      - ``6_final.def``
    * - utilisation
-     - 40 % (192 um2 of cells and taps)
+     - 42 % (198 um2 of cells and taps)
      - ``6_report.log``, ``report_design_area``
    * - wire length
-     - 140 um (Metal2 60, Metal3 69, Metal4 10)
+     - 147 um (Metal2 50, Metal3 85, Metal4 10)
      - ``5_2_route.log``
    * - router violations
-     - 0 (3 after the first iteration)
+     - 0 (0 after the first iteration)
      - ``5_2_route.log``, ``DRT-0199``
    * - flow time
-     - 59 s wall with ``NUM_CORES=3``, of which 13 s in the flow's steps
-     - ``time make block NUM_CORES=3``, and the flow's summary of its steps
+     - 51 s wall with ``NUM_CORES=4``, of which 13 s in the flow's steps
+     - ``time make block NUM_CORES=4``, and the flow's summary of its steps
    * - routed check
-     - every row cell used; LVS 131 devices match; KLayout DRC no violation
+     - every row cell used; LVS 139 devices match; KLayout DRC no violation
      - ``signoff run signoff/yadek.toml --only routed``
 
 .. figure:: figures/div89.png

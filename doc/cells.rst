@@ -6,7 +6,7 @@ This datasheet is written by ``python3 -m yadek.datasheet`` (``make datasheet``)
 yadek_dfftspc_1
 ---------------
 
-TSPC rising-edge D flip-flop, 15.52 um2.
+TSPC rising-edge D flip-flop, 16.93 um2.
 
 .. list-table::
    :header-rows: 1
@@ -37,22 +37,22 @@ TSPC rising-edge D flip-flop, 15.52 um2.
      - equation (1) (GHz)
      - energy per input cycle at 0.5 GHz (fJ)
    * - typ_1p20V_25C
-     - 105.3
-     - 127.9
-     - 5.72
-     - 4.63
-     - 16.2
+     - 117.0
+     - 136.7
+     - 6.46
+     - 4.33
+     - 18.0
    * - slow_1p08V_125C
-     - 160.9
-     - 199.7
-     - 3.47
-     - 2.83
-     - 13.0
+     - 180.2
+     - 212.9
+     - 3.86
+     - 2.66
+     - 14.5
 
 yadek_dffetspc_1
 ----------------
 
-E-TSPC rising-edge D flip-flop, 15.52 um2.
+E-TSPC rising-edge D flip-flop, 16.93 um2.
 
 .. list-table::
    :header-rows: 1
@@ -83,17 +83,17 @@ E-TSPC rising-edge D flip-flop, 15.52 um2.
      - equation (1) (GHz)
      - energy per input cycle at 0.5 GHz (fJ)
    * - typ_1p20V_25C
-     - 91.9
-     - 200.5
-     - 7.60
-     - 3.21
-     - 113.3
+     - 101.1
+     - 217.1
+     - 7.70
+     - 3.02
+     - 114.9
    * - slow_1p08V_125C
-     - 139.7
-     - 295.5
-     - 4.73
-     - 2.10
-     - 57.9
+     - 155.8
+     - 321.0
+     - 4.67
+     - 1.96
+     - 59.2
 
 yadek_div23pt_1
 ---------------
@@ -126,17 +126,17 @@ E-TSPC divide-by-2/3 with a pMOS switch on DC, 25.40 um2.
      - equation (1) by 2 / by 3 (GHz)
      - energy per input cycle at 0.5 GHz, by 2 / by 3 (fJ)
    * - typ_1p20V_25C
-     - 111.3
-     - 260.2
+     - 111.2
+     - 260.5
      - 6.29 / 6.82
-     - 2.38 / 2.33
+     - 2.37 / 2.33
      - 179.6 / 207.2
    * - slow_1p08V_125C
      - 172.6
-     - 366.3
-     - 3.91 / 4.25
-     - 1.63 / 1.62
-     - 90.4 / 102.7
+     - 366.9
+     - 3.86 / 4.19
+     - 1.63 / 1.61
+     - 90.5 / 102.7
 
 yadek_div23hd_1
 ---------------
@@ -169,17 +169,17 @@ TSPC divide-by-2/3 with a header on MC that stops DFF1 in divide-by-2, 31.05 um2
      - equation (1) by 2 / by 3 (GHz)
      - energy per input cycle at 0.5 GHz, by 2 / by 3 (fJ)
    * - typ_1p20V_25C
-     - 148.3
-     - 142.6
+     - 148.5
+     - 142.8
      - 6.29 / 5.13
-     - 4.04 / 4.06
-     - 14.4 / 18.9
+     - 4.03 / 4.06
+     - 14.5 / 18.9
    * - slow_1p08V_125C
-     - 230.8
-     - 221.7
+     - 231.3
+     - 222.2
      - 3.81 / 3.11
      - 2.50 / 2.51
-     - 11.5 / 15.2
+     - 11.6 / 15.2
 
 yadek_buf_4
 -----------
@@ -345,22 +345,22 @@ The pMOS switch on DC feeds node m2, which the clocked pMOS passes to A2, the fi
    * - typ_1p20V_25C
      - by 2
      - 0.002
-     - 1.194
+     - 1.195
      - 1.131
    * - typ_1p20V_25C
      - by 3
      - 0.003
-     - 0.815
+     - 0.814
      - 1.156
    * - slow_1p08V_125C
      - by 2
-     - 0.026
+     - 0.025
      - 1.106
      - 0.997
    * - slow_1p08V_125C
      - by 3
      - 0.025
-     - 0.729
+     - 0.728
      - 1.026
 
 Mode timing of yadek_div23hd_1
@@ -441,13 +441,13 @@ The ``mode_change`` bench drops MC at 8 phases of one CK period at 1 GHz, in sta
      - 0
      - 2188
      - 0.08
-     - -0.2452
+     - -0.2628
      - 0.363
    * - slow_1p08V_125C
      - 0
-     - 2280
-     - 0.24
-     - -0.7463
+     - 2281
+     - 0.25
+     - -0.7705
      - 0.333
 
 Energy of the two dividers
@@ -463,12 +463,12 @@ The ``divider_energy`` bench runs both dividers in both modes in one transient a
      - yadek_div23hd_1 by 2 / by 3 (fJ)
      - header cell over pass-transistor cell, by 2
    * - typ_1p20V_25C
-     - 52.3 / 58.1
+     - 52.4 / 58.2
      - 14.3 / 18.8
-     - 0.273
+     - 0.274
    * - slow_1p08V_125C
-     - 28.6 / 30.7
-     - 11.3 / 15.0
+     - 28.6 / 30.8
+     - 11.3 / 15.1
      - 0.395
 
 Against the kit's cells
@@ -488,11 +488,11 @@ Each cell beside the kit's cell of the same function, from the kit's Liberty at 
      - leakage (nW)
    * - typ_1p20V_25C
      - yadek_dfftspc_1
-     - 15.52
-     - 105.3
-     - 127.9
-     - 13.1
-     - 4.57
+     - 16.93
+     - 117.0
+     - 136.7
+     - 16.5
+     - 7.07
    * - typ_1p20V_25C
      - sg13g2_dfrbp_1
      - 52.62
@@ -502,11 +502,11 @@ Each cell beside the kit's cell of the same function, from the kit's Liberty at 
      - 0.567
    * - typ_1p20V_25C
      - yadek_dffetspc_1
-     - 15.52
-     - 91.9
-     - 200.5
-     - 7.0
-     - 52393
+     - 16.93
+     - 101.1
+     - 217.1
+     - 9.8
+     - 52412
    * - typ_1p20V_25C
      - sg13g2_dfrbp_1
      - 52.62
@@ -593,10 +593,10 @@ Each cell beside the kit's cell of the same function, from the kit's Liberty at 
      - 0.0578
    * - slow_1p08V_125C
      - yadek_dfftspc_1
-     - 15.52
-     - 160.9
-     - 199.7
-     - 10.6
+     - 16.93
+     - 180.2
+     - 212.9
+     - 13.3
      - 2.72
    * - slow_1p08V_125C
      - sg13g2_dfrbp_1
@@ -607,11 +607,11 @@ Each cell beside the kit's cell of the same function, from the kit's Liberty at 
      - 2.63
    * - slow_1p08V_125C
      - yadek_dffetspc_1
-     - 15.52
-     - 139.7
-     - 295.5
-     - 5.9
-     - 25438
+     - 16.93
+     - 155.8
+     - 321.0
+     - 8.2
+     - 25444
    * - slow_1p08V_125C
      - sg13g2_dfrbp_1
      - 52.62

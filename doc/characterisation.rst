@@ -64,7 +64,7 @@ The clock buffer's output transition into four flip-flop CK pins, at its slowest
 Results
 -------
 
-From ``make views`` on the commit that added the gates and the tie cell, with 3 workers, and for the flip-flops' CK limits from ``python3 -m yadek.characterise`` on the commit that searches them with D moving in either phase (96 runs for each flip-flop at typ_1p20V_25C and 76 at slow_1p08V_125C): 789 ngspice runs (yadek_dfftspc_1 and yadek_dffetspc_1 73 each, yadek_buf_4 and yadek_inv_1 7 each, yadek_nand2_1 and yadek_nor2_1 12 each, yadek_tie_1 1, yadek_div23pt_1 83 at typ_1p20V_25C and 85 at slow_1p08V_125C, yadek_div23hd_1 125 and 126) in 7.1 minutes of wall time and 20.6 minutes of processor time, within the budget of 1,500 runs. The table below holds the first two cells; ``doc/cells.rst`` gives every cell. Delays are at the middle of the tables (0.04 ns input transition, 6 fF load for the flip-flop and 12 fF for the buffer).
+From ``make all`` on the commit that took the dividers' leakage from clocked runs, with 6 workers: 841 ngspice runs (yadek_dfftspc_1 and yadek_dffetspc_1 96 each at typ_1p20V_25C and 76 each at slow_1p08V_125C, yadek_buf_4 and yadek_inv_1 7 each, yadek_nand2_1 and yadek_nor2_1 12 each, yadek_tie_1 1, yadek_div23pt_1 83 at typ_1p20V_25C and 85 at slow_1p08V_125C, yadek_div23hd_1 125 and 126), within the budget of 1,500 runs. The table below holds the first two cells; ``doc/cells.rst`` gives every cell. Delays are at the middle of the tables (0.04 ns input transition, 6 fF load for the flip-flop and 12 fF for the buffer).
 
 .. list-table::
    :header-rows: 1
@@ -73,32 +73,32 @@ From ``make views`` on the commit that added the gates and the tie cell, with 3 
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - yadek_dfftspc_1 CK to Q, rise / fall (ps)
-     - 105.3 / 127.9
-     - 160.9 / 199.7
+     - 117.0 / 136.7
+     - 180.2 / 212.9
    * - yadek_dfftspc_1 setup of D rising / falling (ps)
-     - 55.5 / 74.6
-     - 77.3 / 102.0
+     - 55.5 / 71.9
+     - 77.3 / 99.2
    * - yadek_dfftspc_1 hold of D rising / falling (ps)
-     - 36.3 / -53.9
-     - 52.7 / -73.0
+     - 44.5 / -51.2
+     - 63.7 / -70.3
    * - yadek_dfftspc_1 minimum CK pulse, high / low (ps), with the 12 % margin
-     - 96.5 / 89.1
-     - 135.0 / 116.9
+     - 115.1 / 92.0
+     - 163.6 / 120.7
    * - yadek_dfftspc_1 maximum CK transition (ns)
-     - 2.62
+     - 3.18
      - 5.0 (the slowest edge tried)
    * - yadek_dffetspc_1 minimum CK pulse, high / low (ps), with the 12 % margin
-     - 95.0 / 90.5
-     - 124.7 / 122.7
+     - 111.4 / 90.5
+     - 151.0 / 124.7
    * - yadek_dffetspc_1 maximum CK transition (ns)
-     - 3.86
+     - 4.79
      - 5.0 (the slowest edge tried)
    * - yadek_dfftspc_1 capacitance of CK / D (fF)
-     - 4.26 / 1.91
-     - 4.09 / 1.84
+     - 4.36 / 1.92
+     - 4.18 / 1.85
    * - yadek_dfftspc_1 energy of a Q rise plus a Q fall (fJ)
-     - 13.1
-     - 10.6
+     - 16.5
+     - 13.3
    * - yadek_buf_4 A to X, rise / fall (ps)
      - 66.0 / 65.0
      - 96.5 / 93.7
@@ -106,10 +106,10 @@ From ``make views`` on the commit that added the gates and the tie cell, with 3 
      - 5.35
      - 5.16
    * - yadek_buf_4 into four CK pins, slowest transition (ps)
-     - 31.9
-     - 44.7
+     - 32.3
+     - 45.3
 
-At typ_1p20V_25C the maximum CK transition of both flip-flops is set by a change of D while CK is high. At slow_1p08V_125C both still capture with a 5 ns CK edge, so there the figure is the slowest edge tried rather than a measured limit. The leakage of yadek_dfftspc_1 depends on what its dynamic nodes hold. Three states of each corner come from the transient, and one of them (CK high, D low, Q high) reads -63 pW at typ_1p20V_25C and -151 pW at slow_1p08V_125C, because a node left above VDD by the fall of D is still discharging into the supply during the measurement.
+At typ_1p20V_25C the maximum CK transition of both flip-flops is set by a change of D while CK is high. At slow_1p08V_125C both still capture with a 5 ns CK edge, so there the figure is the slowest edge tried rather than a measured limit. The leakage of yadek_dfftspc_1 depends on what its dynamic nodes hold. Four states of each corner come from the transient, and one of them (CK high, D low, Q high) reads -153 pW at typ_1p20V_25C and -445 pW at slow_1p08V_125C, because a node left above VDD by the fall of D is still discharging into the supply during the measurement.
 
 Static current of the ratioed cells
 -----------------------------------
@@ -146,7 +146,7 @@ The E-TSPC stages are ratioed, so yadek_dffetspc_1 and yadek_div23pt_1 draw a st
 
 In divide-by-3, state 00 with CK high draws twice the current of state 10 (216 against 108 uA at typ_1p20V_25C, in a scratch run of the clocked cell 25 ns after the stop, not committed), because both stage 3s fight. Liberty cannot name DFF1's state, so it carries the mean of the two.
 
-The energy of a Q rise plus a Q fall of yadek_dffetspc_1 at the middle of its tables is 7.0 fJ at typ_1p20V_25C and 5.9 fJ at slow_1p08V_125C, against a baseline copy that ends in the same state. ``signoff run`` measures the same sum again in its arcs check, from the supply charge over a window that begins some 60 to 90 ps before the clock edge, less the static current at the end of the window over the whole window. For this cell that subtraction takes the current of the state after the edge over the part of the window before it, where another state's current flows: at typ_1p20V_25C, 10 ps and 1 fF, the check once measured 2.99 fJ where the table gave 6.5 fJ (6.6 fJ now), and passed it. A static current taken from before the edge, which the flip-flops' tables used before the baseline copy, gave -16.3 fJ there and failed the check.
+The energy of a Q rise plus a Q fall of yadek_dffetspc_1 at the middle of its tables is 9.8 fJ at typ_1p20V_25C and 8.2 fJ at slow_1p08V_125C, against a baseline copy that ends in the same state. ``signoff run`` measures the same sum again in its arcs check, from the supply charge over a window that begins some 60 to 90 ps before the clock edge, less the static current at the end of the window over the whole window. For this cell that subtraction takes the current of the state after the edge over the part of the window before it, where another state's current flows. In the ``make all`` run above the check gave 8.21 fJ against the table's 9.20 fJ at typ_1p20V_25C, 10 ps and 1 fF, and 0.57 fJ against 7.88 fJ at slow_1p08V_125C, and passed both. ``tests/simulation/test_second_method.py`` compares the table at slow_1p08V_125C, 10 ps and 24 fF with a deck of PULSE sources that has baseline copies of its own.
 
 Stage 3 of a ratioed flip-flop holds its nMOS on CK at the narrowest width that the generator's contact column allows (0.30 um), which sets the 110 uA. While the clock runs, each state lasts half a period, so this current is part of the energy an input cycle that ``doc/cells.rst`` gives.
 
@@ -194,7 +194,7 @@ Specification benches
      - both dividers in both modes on one 2 GHz clock in one transient
      - the energy per input cycle of each (``pt_div2_fj`` and so on) and ``hd_to_pt_div2``
 
-From ``signoff run`` on the commit that added this page:
+From the ``signoff run`` of ``make all`` on the commit that took the dividers' leakage from clocked runs:
 
 .. list-table::
    :header-rows: 1
@@ -204,16 +204,16 @@ From ``signoff run`` on the commit that added this page:
      - slow_1p08V_125C
      - row
    * - toggle limit of yadek_dfftspc_1 (GHz)
-     - 5.72
-     - 3.47
-     - met (4.0 and 2.6); stretch missed (6.0 and 4.0)
+     - 6.46
+     - 3.86
+     - met (4.0 and 2.6); stretch met at typ_1p20V_25C (6.0), missed at slow_1p08V_125C (4.0)
    * - equation (1) (GHz)
-     - 4.63
-     - 2.83
+     - 4.33
+     - 2.66
      - printed
    * - lowest working frequency (MHz)
      - 2
      - 2
      - met (20); stretch met (5)
 
-Equation (1) of the review paper (A Review on Various Techniques to Design 2/3 Prescaler, section II.B) uses the CK to Q delays of the 0.5 GHz run, 81.5 ps rising and 108.1 ps falling at typ_1p20V_25C; the toggle limit lies 24 % above the equation's figure at typ_1p20V_25C and 23 % above it at slow_1p08V_125C.
+Equation (1) of the review paper (A Review on Various Techniques to Design 2/3 Prescaler, section II.B) uses the CK to Q delays of the 0.5 GHz run, 89.8 ps rising and 115.5 ps falling at typ_1p20V_25C; the toggle limit lies 49 % above the equation's figure at typ_1p20V_25C and 45 % above it at slow_1p08V_125C. The toggle loop closes through QI and QN, which drive only the D pin, while the equation reads Q's delay into the CK pin of a second flip-flop.
