@@ -114,9 +114,9 @@ signoff: cells extract characterise block
 unit:
 	$(PYTHON) -m pytest -q tests --ignore=tests/simulation
 
-# comparisons with second simulations, on the built netlists
+# comparisons with second simulations, on the built netlists, one worker a core
 simulation: extract
-	$(PYTHON) -m pytest -q tests/simulation
+	$(PYTHON) -m pytest -q -n $$(nproc) tests/simulation
 
 # the committed kit findings equal a fresh run
 kit-check:

@@ -643,9 +643,16 @@ def test_divider_table_refuses_an_edge_that_ends_after_ck_falls(monkeypatch, unf
     from yadek.characterise import Divider
 
     cell = Divider("yadek_div23pt_1", "slow_1p08V_125C")
-    monkeypatch.setattr(cell, "simulate", made_up_table_run(cell, unfinished))
+    seen = []
+    simulate = made_up_table_run(cell, unfinished)
+    monkeypatch.setattr(cell, "simulate", lambda tag, body, commands, results: seen.extend(commands) or simulate(tag, body, commands, results))
     if unfinished is None:
         assert len(cell.table(4)["transition_fall"]) == len(cell.loads)
+        # Q is read where CK starts to fall, 2 ns after each judged edge of the 3 ns period
+        period = cell.table_high + cell.table_low
+        falls = {round(cell.starts(3, period)[k] + cell.table_high, 15) for k in (1, 2)}
+        read = {round(float(c.split("at=")[1]), 15) for c in seen if c.startswith("meas tran l")}
+        assert read == falls
     else:
         with pytest.raises(SimulationError, match="has not finished its edge"):
             cell.table(4)
@@ -654,23 +661,20 @@ def test_divider_table_refuses_an_edge_that_ends_after_ck_falls(monkeypatch, unf
 def test_divider_table_keeps_ck_high_for_2_ns():
     from yadek.characterise import NS, Divider, HeaderDivider
 
-    assert Divider.table_period / 2 == HeaderDivider.table_period / 2 == 2 * NS
+    assert Divider.table_high == HeaderDivider.table_high == 2 * NS
 
 
 def made_up_leakage_run(cell, currents, wrong_q=None):
     # Q at the model's level after each stop, and the supply current that currents gives for
     # (CK, mode, rises); wrong_q names one stop whose Q is at the other rail
     def simulate(tag, body, commands, results):
-        values, j = {}, 0
-        for ck in (0, 1):
-            for mode in (0, 1):
-                for rises in cell.leakage_rises:
-                    level = cell.state_after(rises, mode)[1]
-                    if (ck, mode, rises) == wrong_q:
-                        level = 1 - level
-                    values[f"q{j}"] = level * cell.vdd
-                    values[f"i{j}"] = -currents(ck, mode, rises)
-                    j += 1
+        values = {}
+        for j, (ck, mode, rises) in enumerate(cell.leakage_stops()):
+            level = cell.state_after(rises, mode)[1]
+            if (ck, mode, rises) == wrong_q:
+                level = 1 - level
+            values[f"q{j}"] = level * cell.vdd
+            values[f"i{j}"] = -currents(ck, mode, rises)
         return values
     return simulate
 
@@ -706,3 +710,12 @@ def test_divider_leakage_refuses_a_stop_off_the_model(monkeypatch):
     monkeypatch.setattr(cell, "simulate", made_up_leakage_run(cell, lambda *args: 1e-9, wrong_q=(1, 1, 7)))
     with pytest.raises(SimulationError, match="where the model gives"):
         cell.leakage()
+
+
+def test_divider_leakage_stops_once_in_each_state_of_divide_by_2():
+    from yadek.characterise import Divider
+
+    stops = Divider("yadek_div23pt_1", "typ_1p20V_25C").leakage_stops()
+    assert len(stops) == 10
+    assert sorted(r for ck, mode, r in stops if ck and mode) == [6, 7]
+    assert sorted(r for ck, mode, r in stops if ck and not mode) == [6, 7, 8]

@@ -414,7 +414,8 @@ class TspcFlop(Cell):
         count = iter(range(100))
 
         def passes(slew):
-            return all(self.captures(slew, phase, tag=f"max_transition_{phase}_{next(count)}") for phase in ("low", "high"))
+            # the high phase fails first, and all() stops there
+            return all(self.captures(slew, phase, tag=f"max_transition_{phase}_{next(count)}") for phase in ("high", "low"))
 
         low, high = self.slew_range
         if passes(high):
@@ -650,7 +651,8 @@ class Divider(Cell):
     period = 2 * NS
     # CK stays high for 2 ns in the tables, so that the slow fall of Q at the largest load ends before CK
     # falls; at slow_1p08V_125C a 1 ns high phase cut that edge short and its transition by 16 %
-    table_period = 4 * NS
+    table_high = 2 * NS
+    table_low = 1 * NS
     lead_period = 4 * NS
     constraint_step = TABLE_STEP
     mode_pin = "DC"
@@ -733,15 +735,15 @@ class Divider(Cell):
         slew = SLEWS[index]
         vdd = self.vdd
         # three edges hold a rise and a fall of Q in both modes from the start state
-        period, count = self.table_period, 3
+        width, count = self.table_high, 3
+        period = width + self.table_low
         starts = self.starts(count, period)
         edges = []
         for t in starts:
-            edges += [(t, slew), (t + period / 2, slew)]
+            edges += [(t, slew), (t + width, slew)]
         body = waveform("CK", "ck", 0, edges, vdd)
         commands = [tran(starts[-1] + period, TABLE_STEP)]
         results, ends = [], []
-        half = period / 2
         for mode in (0, 1):
             body += f"VM{mode} m{mode} 0 {mode * vdd}\n"
             outputs = divider_outputs(self.start, [mode] * count, self.header)
@@ -758,9 +760,9 @@ class Divider(Cell):
                         f"targ v(q{c}) val={vdd / 2} {direction}=1 td={starts[k]}",
                         f"meas tran t{tag} trig v(q{c}) val={low} {direction}=1 td={starts[k]} "
                         f"targ v(q{c}) val={high} {direction}=1 td={starts[k]}",
-                        f"meas tran e{tag} integ i(vdd{c}) from={starts[k]} to={starts[k] + half}",
-                        f"meas tran s{tag} avg i(vdd{c}) from={starts[k] + half - 0.1 * NS} to={starts[k] + half}",
-                        f"meas tran l{tag} find v(q{c}) at={starts[k] + half}",
+                        f"meas tran e{tag} integ i(vdd{c}) from={starts[k]} to={starts[k] + width}",
+                        f"meas tran s{tag} avg i(vdd{c}) from={starts[k] + width - 0.1 * NS} to={starts[k] + width}",
+                        f"meas tran l{tag} find v(q{c}) at={starts[k] + width}",
                     ]
                     results += [f"d{tag}", f"t{tag}", f"e{tag}", f"s{tag}", f"l{tag}"]
                     ends.append((tag, vdd if direction == "rise" else 0.0, load, mode))
@@ -778,7 +780,7 @@ class Divider(Cell):
                     c = mode * len(self.loads) + j
                     direction = key.split("_")[1]
                     if key.startswith("energy"):
-                        charge = -values[f"e{direction}{c}"] + values[f"s{direction}{c}"] * half
+                        charge = -values[f"e{direction}{c}"] + values[f"s{direction}{c}"] * width
                         cv2 = load * PF * vdd ** 2 if direction == "rise" else 0
                         figures.append((charge * vdd - cv2) / PF)
                     else:
@@ -886,27 +888,25 @@ class Divider(Cell):
         # Stops that leave CK, the mode pin and Q at the same levels are averaged, as Liberty has no name for
         # DFF1's state
         vdd = self.vdd
-        body, commands, results, stops = "", [], [], []
-        for ck in (0, 1):
-            for mode in (0, 1):
-                for rises in self.leakage_rises:
-                    j = len(stops)
-                    edges = []
-                    for k, t in enumerate(self.starts(rises)):
-                        edges.append((t, self.clock_slew))
-                        if k < rises - 1 or not ck:
-                            edges.append((t + self.period / 2, self.clock_slew))
-                    end = edges[-1][0] + full_swing(self.clock_slew) + self.leakage_rest
-                    body += waveform(f"CK{j}", f"ck{j}", 0, edges, vdd) + f"VM{j} m{j} 0 {mode * vdd}\n"
-                    body += self.instance(j, f"q{j}", f"ck{j}", f"m{j}", self.power_up)
-                    commands += [f"meas tran i{j} avg i(vdd{j}) from={end - NS} to={end}",
-                                 f"meas tran q{j} find v(q{j}) at={end}"]
-                    results += [f"i{j}", f"q{j}"]
-                    stops.append((ck, mode, rises, end))
-        commands.insert(0, tran(max(stop[-1] for stop in stops) + 0.1 * NS, self.leakage_step))
+        body, commands, results, last = "", [], [], 0.0
+        stops = self.leakage_stops()
+        for j, (ck, mode, rises) in enumerate(stops):
+            edges = []
+            for k, t in enumerate(self.starts(rises)):
+                edges.append((t, self.clock_slew))
+                if k < rises - 1 or not ck:
+                    edges.append((t + self.period / 2, self.clock_slew))
+            end = edges[-1][0] + full_swing(self.clock_slew) + self.leakage_rest
+            last = max(last, end)
+            body += waveform(f"CK{j}", f"ck{j}", 0, edges, vdd) + f"VM{j} m{j} 0 {mode * vdd}\n"
+            body += self.instance(j, f"q{j}", f"ck{j}", f"m{j}", self.power_up)
+            commands += [f"meas tran i{j} avg i(vdd{j}) from={end - NS} to={end}",
+                         f"meas tran q{j} find v(q{j}) at={end}"]
+            results += [f"i{j}", f"q{j}"]
+        commands.insert(0, tran(last + 0.1 * NS, self.leakage_step))
         values = self.simulate("leakage", body, commands, results)
         states = {}
-        for j, (ck, mode, rises, _) in enumerate(stops):
+        for j, (ck, mode, rises) in enumerate(stops):
             level = self.state_after(rises, mode)[1]
             q = values[f"q{j}"]
             if abs(q - level * vdd) > LEVEL * vdd:
@@ -916,6 +916,11 @@ class Divider(Cell):
                              ("Q" if level else "!Q")])
             states.setdefault(when, []).append(-values[f"i{j}"] * vdd * 1e12)
         return [{"when": when, "value": sum(powers) / len(powers)} for when, powers in sorted(states.items())]
+
+    def leakage_stops(self):
+        # (CK, mode, rising edges) of each stop; divide-by-2 repeats its state every two edges
+        return [(ck, mode, rises) for ck in (0, 1) for mode in (0, 1)
+                for rises in (self.leakage_rises[:2] if mode else self.leakage_rises)]
 
     def state_after(self, rises, mode):
         q1, q2 = self.power_up

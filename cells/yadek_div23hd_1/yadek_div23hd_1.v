@@ -18,6 +18,6 @@ module yadek_div23hd_1 (Q, CK, MC);
   specify
     $setup(MC, posedge CK, 0.1238);
     $hold(posedge CK, MC, -0.0102);
-    (posedge CK => (Q : MC)) = (0.1485, 0.1428);
+    (posedge CK => (Q : MC)) = (0.1483, 0.1426);
   endspecify
 endmodule

@@ -17,6 +17,6 @@ module yadek_div23pt_1 (Q, CK, DC);
   specify
     $setup(DC, posedge CK, 0.1320);
     $hold(posedge CK, DC, -0.0020);
-    (posedge CK => (Q : DC)) = (0.1112, 0.2605);
+    (posedge CK => (Q : DC)) = (0.1112, 0.2602);
   endspecify
 endmodule
