@@ -127,13 +127,13 @@ E-TSPC divide-by-2/3 with a pMOS switch on DC, 25.40 um2.
      - energy per input cycle at 0.5 GHz, by 2 / by 3 (fJ)
    * - typ_1p20V_25C
      - 111.2
-     - 260.5
+     - 260.2
      - 6.29 / 6.82
      - 2.37 / 2.33
      - 179.6 / 207.2
    * - slow_1p08V_125C
      - 172.6
-     - 366.9
+     - 366.3
      - 3.86 / 4.19
      - 1.63 / 1.61
      - 90.5 / 102.7
@@ -169,14 +169,14 @@ TSPC divide-by-2/3 with a header on MC that stops DFF1 in divide-by-2, 31.05 um2
      - equation (1) by 2 / by 3 (GHz)
      - energy per input cycle at 0.5 GHz, by 2 / by 3 (fJ)
    * - typ_1p20V_25C
-     - 148.5
-     - 142.8
+     - 148.3
+     - 142.6
      - 6.29 / 5.13
      - 4.03 / 4.06
      - 14.5 / 18.9
    * - slow_1p08V_125C
-     - 231.3
-     - 222.2
+     - 230.8
+     - 221.7
      - 3.81 / 3.11
      - 2.50 / 2.51
      - 11.6 / 15.2

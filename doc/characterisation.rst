@@ -51,20 +51,20 @@ What is measured
    * - maximum CK transition
      - the slowest CK edge, up to 5 ns, at which the flip-flop still captures 0, 1 and 0 at a 50 ns period (20 MHz, the lowest working frequency that the specification allows), once with D changing in the middle of each CK low phase and once in the middle of each CK high phase, in both directions. Q and QN are sampled after every fall of CK, where a slow edge lets stage 2 precharge while stage 3 still evaluates, so a change of D during CK high can reach Q
 
-The divide-by-2/3 cells have no reset, so every run sets the stored state by ``.ic`` on the nets that hold it while CK is low (C1 = !Q1, C2 = !Q2 and Q in yadek_div23pt_1, Q1B, Z2 and Q in yadek_div23hd_1). The tables start in state 10, the one state in which the mode pin decides the next one, and take each entry as the slower of the two modes. CK runs at a 4 ns period in the tables, so that every edge of Q has ended, within 10 % of its rail, before CK falls, and a table run in which one has not stops the characterisation.
+The divide-by-2/3 cells have no reset, so every run sets the stored state by ``.ic`` on the nets that hold it while CK is low (C1 = !Q1, C2 = !Q2 and Q in yadek_div23pt_1, Q1B, Z2 and Q in yadek_div23hd_1). The tables start in state 10, the one state in which the mode pin decides the next one, and take each entry as the slower of the two modes. In the tables CK stays high for 2 ns and low for 1 ns, so that every edge of Q has ended, within 10 % of its rail, before CK falls, and a table run in which one has not stops the characterisation.
 
 The setup and hold of the mode pin (DC or MC) are found by bisection on the time of its change against the rising edge of CK, with Q required to follow the model within 10 % of a rail after every edge, and, wherever the model keeps Q, never to move by half its swing. A push-out criterion has nothing to measure here, because a late mode change gives a wrong or missing edge. Each run starts in the power-up state 00 that the start nets of ``signoff/yadek.toml`` give, and two lead-in edges take the cell to state 10. The lead-in edges and the judged edge come at a 4 ns period, so that the stacks' inner nodes leak through a 2 ns CK low phase, and two more edges follow at 2 ns; Q is judged over all five, with a 1 fF load, 50 ps edges on CK and the mode pin, and a 10 ps largest step. Liberty carries one value for each, which holds at 50 ps edges. Faster edges need a longer hold of DC and MC falling than Liberty gives. A violation shows as a runt pulse on Q, which a state set by ``.ic`` alone and a 6 fF load both hide: from such a start the DC hold of yadek_div23pt_1 rising came out at -10.2 ps at typ_1p20V_25C, where the cell fails at -4.9 ps after a clocked lead-in.
 
 A setup is bisected from two starts and Liberty takes the later: with the mode pin at its old level through the lead-in (steady), and with the pin at its new level through the lead-in and at its old level only from the middle of the low phase before the judged edge (pulse). In the pulse start the first stage of DFF2 has had little time at the old level, and in yadek_div23hd_1 that made the setup of MC falling 5 ps longer at typ_1p20V_25C. In yadek_div23hd_1 every setup and hold also runs from DFF1's gated nodes (VV, N1 and X1) at 0 V by ``.ic``, as after a long divide-by-2, while the steady and pulse starts set VV to VDD; without either ``.ic`` the operating point with MC = 1 already drains VV to 0 V. Both ends of every bracket are tried first, and a bracket that holds no fail, or no pass, stops the characterisation (``tests/test_characterise.py`` holds such a bracket and checks the start, lead-in and load of each run).
 
-Their leakage is taken from states that the clocked cell reaches. From the power-up state the clock runs at 2 ns with 50 ps edges in each mode and stops after 6, 7 or 8 rising edges, either high or after the next fall, and the supply current is averaged over the last nanosecond of a 25 ns rest. Stops that leave CK, the mode pin and Q at the same levels are averaged into one Liberty state. In divide-by-3 two states (00 and 10) leave Q low, and Liberty has no name for DFF1's state. Their Liberty has two ``ff`` groups: DFF1's ``next_state`` names the output pin (``"Q"``, and ``"Q | MC"`` in yadek_div23hd_1), because OpenSTA warns when a ``next_state`` names the variable of a later group, and DFF2's is ``"!IQ & (!IQ1 | DC)"`` (MC in yadek_div23hd_1).
+Their leakage is taken from states that the clocked cell reaches. From the power-up state the clock runs at 2 ns with 50 ps edges in each mode and stops after 6, 7 or 8 rising edges in divide-by-3 and after 6 or 7 in divide-by-2, either high or after the next fall, and the supply current is averaged over the last nanosecond of a 25 ns rest. Stops that leave CK, the mode pin and Q at the same levels are averaged into one Liberty state. In divide-by-3 two states (00 and 10) leave Q low, and Liberty has no name for DFF1's state. Their Liberty has two ``ff`` groups: DFF1's ``next_state`` names the output pin (``"Q"``, and ``"Q | MC"`` in yadek_div23hd_1), because OpenSTA warns when a ``next_state`` names the variable of a later group, and DFF2's is ``"!IQ & (!IQ1 | DC)"`` (MC in yadek_div23hd_1).
 
 The clock buffer's output transition into four flip-flop CK pins, at its slowest tabled input transition, must stay inside the flip-flop's maximum CK transition at each corner; ``python3 -m yadek.characterise`` checks it and fails otherwise.
 
 Results
 -------
 
-From ``make all`` on the commit that took the dividers' leakage from clocked runs, with 6 workers: 841 ngspice runs (yadek_dfftspc_1 and yadek_dffetspc_1 96 each at typ_1p20V_25C and 76 each at slow_1p08V_125C, yadek_buf_4 and yadek_inv_1 7 each, yadek_nand2_1 and yadek_nor2_1 12 each, yadek_tie_1 1, yadek_div23pt_1 83 at typ_1p20V_25C and 85 at slow_1p08V_125C, yadek_div23hd_1 125 and 126), within the budget of 1,500 runs. The table below holds the first two cells; ``doc/cells.rst`` gives every cell. Delays are at the middle of the tables (0.04 ns input transition, 6 fF load for the flip-flop and 12 fF for the buffer).
+From ``python3 -m yadek.characterise`` with 6 workers on the commit that brought the characterisation back within the CI budget: 834 ngspice runs in 6.4 minutes of wall time (yadek_dfftspc_1 92 and yadek_dffetspc_1 93 at typ_1p20V_25C, and 76 each at slow_1p08V_125C, yadek_buf_4 and yadek_inv_1 7 each, yadek_nand2_1 and yadek_nor2_1 12 each, yadek_tie_1 1, yadek_div23pt_1 83 at typ_1p20V_25C and 85 at slow_1p08V_125C, yadek_div23hd_1 125 and 126), within the budget of 1,500 runs. The table below holds the first two cells; ``doc/cells.rst`` gives every cell. Delays are at the middle of the tables (0.04 ns input transition, 6 fF load for the flip-flop and 12 fF for the buffer).
 
 .. list-table::
    :header-rows: 1
