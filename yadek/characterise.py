@@ -882,7 +882,7 @@ class Divider(Cell):
 
     def leakage(self):
         # each state that the clocked cell reaches: from the power-up state the clock runs at its period and
-        # stops, high or after its next fall, after 6, 7 or 8 rising edges in each mode, and the current is
+        # stops, high or after its next fall, after the rising edges of leakage_stops, and the current is
         # averaged over the last ns of a 25 ns rest. A DC operating point can settle with the ratioed stages
         # in a state that the clocked cell never holds, or with dynamic nodes at mid-rail, so it is not used.
         # Stops that leave CK, the mode pin and Q at the same levels are averaged, as Liberty has no name for
