@@ -153,13 +153,16 @@ Stage 3 of a ratioed flip-flop holds its nMOS on CK at the narrowest width that 
 Checks of the characteriser
 ---------------------------
 
-``tests/test_characterise.py`` holds the characteriser's own tests: the bisection with its edge just inside each end of the bracket and with a bracket that never passes or never fails, the choice of the slowest of several delays in both orders, garbled and empty ngspice output, the divide-by-2 judgement on made-up waveforms, and the buffer-into-flip-flop check just past its limit. ``tests/simulation/``, which ``make test`` runs after the build, compares figures with second simulations:
+``tests/test_characterise.py`` holds the characteriser's own tests: the bisection with its edge just inside each end of the bracket and with a bracket that never passes or never fails, the choice of the slowest of several delays in both orders, garbled and empty ngspice output, the divide-by-2 judgement on made-up waveforms, the buffer-into-flip-flop check just past its limit, the maximum CK transition with D failing in either phase first, the pulse widths at 10 % push-out and just past it, with either capture the later one, an unsettled capture and a missing waveform, the dividers' table runs with an edge that ends after CK falls, and their leakage stops averaged in either order and refused off the model. ``tests/simulation/``, which ``make test`` runs after the build, compares figures with second simulations:
 
 * the flip-flop's CK to Q rise and fall at the middle of the typical table, against a deck driven by PULSE sources and measured by ``.measure`` at a 0.1 ps step (within 3 %; the two edges differ by 20 %, so a swapped edge shows);
 * the buffer's input capacitance, against the small-signal capacitance at 1 MHz averaged over 25 DC levels of A (within 15 %);
 * the toggle limit of the specification bench at typ_1p20V_25C, found at a 5 ps largest step, against runs at a 0.25 ps step 5 % below it (the flip-flop divides) and 5 % above it (it does not);
-* the E-TSPC flip-flop's energy of a Q rise plus a Q fall at 10 ps and 24 fF at slow_1p08V_125C, against a deck of PULSE sources with its own event and baseline copies at a 0.5 ps step (within 2 fJ or 10 %; the two events have opposite signs, so a swapped edge or a lost baseline shows): -11.09 fJ against the table's -11.09 fJ on the run that added the test;
+* the E-TSPC flip-flop's energy of a Q rise plus a Q fall at 10 ps and 24 fF at slow_1p08V_125C, against a deck of PULSE sources with its own event and baseline copies at a 0.5 ps step (within 2 fJ or 10 %; the two events have opposite signs, so a swapped edge or a lost baseline shows). On the cells before QN had its own stage it gave -11.09 fJ against the table's -11.09 fJ; the table now gives 7.62 fJ there, and the test passes;
 * the header divider's charge through the header (in divide-by-3) and through the clamp (while it drains the virtual supply after MC rises), measured by the benches' 0 V sources inside the cell, against a run in which the header and the clamp draw from supplies of their own (within 2 %).
+* the flip-flops' CK limits (``test_clock_limits.py``): at the Liberty's maximum CK transition, a 50 ns period and D changing a quarter period after each rising edge, Q keeps the captured level through 11 cycles; at the Liberty's minimum high and low pulse in a 1 ns period, every capture keeps CK to Q within 10 % of the same edge at 50 % duty and reaches its rail before the next edge, at both corners;
+* each flip-flop output against the other's load (``test_output_loads.py``): Q or QN at 6 fF and the other output at 1 and 24 fF, delay and transition within 5 % or 2 ps of the table at 40 ps, at both corners;
+* the dividers' largest table entry at an 8 ns period, and every leakage state against a second clocked run from the operating point (within a factor of 1.35 and of the same sign), in ``test_divider_conditions.py``, at both corners.
 
 Specification benches
 ---------------------
