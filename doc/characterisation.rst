@@ -64,7 +64,7 @@ The clock buffer's output transition into four flip-flop CK pins, at its slowest
 Results
 -------
 
-From ``python3 -m yadek.characterise`` with 6 workers on the commit that brought the characterisation back within the CI budget: 834 ngspice runs in 6.4 minutes of wall time (yadek_dfftspc_1 92 and yadek_dffetspc_1 93 at typ_1p20V_25C, and 76 each at slow_1p08V_125C, yadek_buf_4 and yadek_inv_1 7 each, yadek_nand2_1 and yadek_nor2_1 12 each, yadek_tie_1 1, yadek_div23pt_1 83 at typ_1p20V_25C and 85 at slow_1p08V_125C, yadek_div23hd_1 125 and 126), within the budget of 1,500 runs. The table below holds the first two cells; ``doc/cells.rst`` gives every cell. Delays are at the middle of the tables (0.04 ns input transition, 6 fF load for the flip-flop and 12 fF for the buffer).
+From ``python3 -m yadek.characterise`` with 6 workers on the commit that gave the dividers' tables a 3 ns period: 834 ngspice runs in 6.4 minutes of wall time (yadek_dfftspc_1 92 and yadek_dffetspc_1 93 at typ_1p20V_25C, and 76 each at slow_1p08V_125C, yadek_buf_4 and yadek_inv_1 7 each, yadek_nand2_1 and yadek_nor2_1 12 each, yadek_tie_1 1, yadek_div23pt_1 83 at typ_1p20V_25C and 85 at slow_1p08V_125C, yadek_div23hd_1 125 and 126), within the budget of 1,500 runs. The table below holds the first two cells; ``doc/cells.rst`` gives every cell. Delays are at the middle of the tables (0.04 ns input transition, 6 fF load for the flip-flop and 12 fF for the buffer).
 
 .. list-table::
    :header-rows: 1
