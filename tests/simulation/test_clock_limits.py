@@ -12,11 +12,22 @@ LEVEL = 0.1
 PUSH_OUT = 1.10
 
 
-def ck_pin(cell, corner):
-    # the CK pin group of the cell in the Liberty just built
+def pin(cell, corner, name):
+    # a pin group of the cell in the Liberty just built
     library = parse((BUILD / "lib" / f"yadek_{corner}.lib").read_text())
     group = next(c for c in library[3] if c[0] == "cell" and c[1] == [cell])
-    return next(p for p in group[3] if p[0] == "pin" and p[1] == ["CK"])
+    return next(p for p in group[3] if p[0] == "pin" and p[1] == [name])
+
+
+def ck_pin(cell, corner):
+    return pin(cell, corner, "CK")
+
+
+def smallest_load(cell, corner):
+    # the first load of the CK to Q delay table, in farads
+    timing = next(t for t in pin(cell, corner, "Q")[3] if t[0] == "timing")
+    table = next(t for t in timing[3] if t[0] == "cell_rise")
+    return float(table[2]["index_2"][0].split(",")[0]) * 1e-12
 
 
 def max_transition(cell, corner):
@@ -39,9 +50,11 @@ def pwl(name, node, start, changes, edge, vdd):
     return f"V{name} {node} 0 PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")\n"
 
 
-def run(tmp_path, tag, cell, corner, period, slew_ns, low_width, bits, data_at, stop_step, q_load=6e-15):
+def run(tmp_path, tag, cell, corner, period, slew_ns, low_width, bits, data_at, stop_step, q_load=6e-15,
+        qn_load=None):
     # CK from a PULSE source with its low phase low_width long at 50 %, D from the bit sequence changing at
-    # data_at after each rising 50 % crossing; returns the rising crossings of CK, and the waveforms
+    # data_at after each rising 50 % crossing; returns the rising crossings of CK, and the waveforms of CK
+    # and Q, and of QN where qn_load is given
     name = CORNERS[corner]
     vdd = name.vdd
     edge = slew_ns * 1e-9 / 0.6
@@ -54,12 +67,14 @@ def run(tmp_path, tag, cell, corner, period, slew_ns, low_width, bits, data_at, 
     deck = spice.header(name, [netlist], f"{cell} {tag}")
     deck += (f"VDD vdd 0 {{vdd}}\nVCK ck 0 PULSE(0 {vdd} {first} {edge} {edge} {high} {period})\n"
              + pwl("D", "d", bits[0], changes, 50e-12 / 0.6, vdd)
-             + f"X1 q qn ck d vdd 0 {cell}\nCQ q 0 {q_load}\n")
+             + f"X1 q qn ck d vdd 0 {cell}\nCQ q 0 {q_load}\n"
+             + ("" if qn_load is None else f"CQN qn 0 {qn_load}\n"))
     stop = rises[-1] + period - edge / 2
-    commands = [f"tran {stop_step:.3e} {stop:.6e} 0 {stop_step:.3e}", "set wr_singlescale", "wrdata wave.txt v(ck) v(q)"]
+    nodes = "v(ck) v(q)" if qn_load is None else "v(ck) v(q) v(qn)"
+    commands = [f"tran {stop_step:.3e} {stop:.6e} 0 {stop_step:.3e}", "set wr_singlescale", f"wrdata wave.txt {nodes}"]
     spice.run(tmp_path / tag, deck + spice.control(commands, []), [], tag)
-    times, clock, q = read_columns(tmp_path / tag / "wave.txt", 2)
-    return rises, times, clock, q, vdd
+    columns = read_columns(tmp_path / tag / "wave.txt", 2 if qn_load is None else 3)
+    return (rises,) + tuple(columns) + (vdd,)
 
 
 @pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
@@ -80,6 +95,34 @@ def test_capture_at_the_maximum_ck_transition_with_d_moving_while_ck_is_high(tmp
         if not window or any(abs(v - bits[k] * vdd) > LEVEL * vdd for v in window):
             wrong.append(k)
     assert not wrong, f"{cell} at {corner}, CK transition {slew} ns: wrong cycles {wrong}"
+
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+@pytest.mark.parametrize("cell", FLOPS)
+def test_outputs_hold_through_a_slow_ck_rise_that_keeps_q(tmp_path, cell, corner):
+    # at the Liberty's maximum CK transition, with a 50 ns period, D changing in the middle of CK low and the
+    # tables' smallest load on Q and QN, each capture that keeps Q leaves both outputs on their own side of
+    # VDD/2 from the start of its CK rise to the start of the next one
+    slew = max_transition(cell, corner)
+    period = 50e-9
+    load = smallest_load(cell, corner)
+    bits = [0, 0, 0, 1, 1, 1, 0, 0, 1, 1, 0, 0]
+    rises, times, _, q, qn, vdd = run(tmp_path, "keep", cell, corner, period, slew, period / 2, bits,
+                                      period * 0.75, 10e-12, q_load=load, qn_load=load)
+    half = slew * 1e-9 / 0.6 / 2
+    crossed = {}
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            continue
+        start, end = rises[k] - half, (rises[k + 1] - half if k + 1 < len(rises) else times[-1])
+        window = [(a, b) for t, a, b in zip(times, q, qn) if start <= t <= end]
+        assert window, f"no samples in cycle {k}"
+        worst_q = max(a for a, _ in window) if bits[k] == 0 else min(a for a, _ in window)
+        worst_qn = min(b for _, b in window) if bits[k] == 0 else max(b for _, b in window)
+        if (worst_q > vdd / 2) != bool(bits[k]) or (worst_qn > vdd / 2) == bool(bits[k]):
+            crossed[k] = (round(worst_q / vdd, 2), round(worst_qn / vdd, 2))
+    assert not crossed, (f"{cell} at {corner}, CK transition {slew} ns: Q and QN of keeping captures cross "
+                         f"VDD/2 (their worst levels in VDD) {crossed}")
 
 
 def capture_delays(rises, times, clock, q, vdd, bits):
