@@ -237,3 +237,8 @@ Defects found after the first release's cells
      - low
      - The characterisation page, the README and the block page state each limit once.
      - Documents only
+   * - 32
+     - At the Liberty's 3.18 ns CK transition yadek_dfftspc_1 pulsed Q and QN across VDD/2 in each capture keeping Q low.
+     - high
+     - The transition search holds both outputs of each keeping capture on their side of VDD/2.
+     - ``tests/simulation/test_clock_limits.py``

@@ -499,6 +499,78 @@ def test_maximum_transition_holds_with_d_moving_in_either_phase(monkeypatch, low
         assert found <= tightest and found == pytest.approx(tightest, rel=0.03)
 
 
+def clean_captures(vdd=1.2, copies=2):
+    # the measures of a search run in which every capture of KEEP_SEQUENCE lands on its rails and stays there
+    from yadek.characterise import KEEP_SEQUENCE
+
+    values = {}
+    for j in range(copies):
+        for k, bit in enumerate(KEEP_SEQUENCE):
+            values[f"q{j}_{k}"], values[f"qn{j}_{k}"] = bit * vdd, (1 - bit) * vdd
+            if k and bit == KEEP_SEQUENCE[k - 1]:
+                for out, level in ((f"q{j}", bit), (f"qn{j}", 1 - bit)):
+                    values[f"{out}_{k}_max"] = values[f"{out}_{k}_min"] = level * vdd
+    return values
+
+
+def test_keeping_captures_hold_with_every_output_at_its_rails():
+    from yadek.characterise import KEEP_SEQUENCE, captures_hold
+
+    assert [k for k in range(1, len(KEEP_SEQUENCE)) if KEEP_SEQUENCE[k] == KEEP_SEQUENCE[k - 1]] == [1, 3]
+    assert captures_hold(clean_captures(), KEEP_SEQUENCE, 2, 1.2)
+
+
+# a keep of 0 at k = 1 and of 1 at k = 3: each output's worst level just on its own side of VDD/2 passes,
+# and just past it fails, in either copy
+@pytest.mark.parametrize("copy", [0, 1])
+@pytest.mark.parametrize("key, inside, outside", [
+    ("q{j}_1_max", 0.599, 0.601), ("qn{j}_1_min", 0.601, 0.599),
+    ("q{j}_3_min", 0.601, 0.599), ("qn{j}_3_max", 0.599, 0.601)])
+def test_keeping_capture_just_past_half_the_supply_fails(copy, key, inside, outside):
+    from yadek.characterise import KEEP_SEQUENCE, captures_hold
+
+    values = clean_captures()
+    values[key.format(j=copy)] = inside
+    assert captures_hold(values, KEEP_SEQUENCE, 2, 1.2)
+    values[key.format(j=copy)] = outside
+    assert not captures_hold(values, KEEP_SEQUENCE, 2, 1.2)
+
+
+@pytest.mark.parametrize("k, out, low, high, holds", [
+    (1, "q", 0.0, 0.7, False), (1, "q", 0.55, 0.1, True),
+    (1, "qn", 0.5, 1.2, False), (1, "qn", 1.2, 0.7, True),
+    (3, "q", 0.5, 1.2, False), (3, "q", 1.2, 0.7, True),
+    (3, "qn", 0.0, 0.7, False), (3, "qn", 0.55, 0.1, True)])
+def test_keeping_capture_judges_the_extreme_away_from_its_rail(k, out, low, high, holds):
+    # min and max of one output, unequal in both orders: only the extreme on the far side of its level counts
+    from yadek.characterise import KEEP_SEQUENCE, captures_hold
+
+    values = clean_captures()
+    values[f"{out}0_{k}_min"], values[f"{out}0_{k}_max"] = low, high
+    assert captures_hold(values, KEEP_SEQUENCE, 2, 1.2) == holds
+
+
+@pytest.mark.parametrize("key, level", [("q1_2", 1.2 - 0.121), ("qn0_4", 1.2 - 0.121), ("q0_0", 0.121), ("qn1_3", 0.121)])
+def test_capture_sampled_just_off_its_rail_after_the_fall_fails(key, level):
+    # 10 % of the supply from the rail fails, and just inside passes
+    from yadek.characterise import KEEP_SEQUENCE, captures_hold
+
+    values = clean_captures()
+    values[key] = level
+    assert not captures_hold(values, KEEP_SEQUENCE, 2, 1.2)
+    values[key] = level + (0.002 if level > 0.6 else -0.002)
+    assert captures_hold(values, KEEP_SEQUENCE, 2, 1.2)
+
+
+def test_captures_with_a_missing_measure_fail():
+    from yadek.characterise import KEEP_SEQUENCE, captures_hold
+
+    values = clean_captures()
+    del values["qn1_3_max"]
+    with pytest.raises(KeyError):
+        captures_hold(values, KEEP_SEQUENCE, 2, 1.2)
+
+
 def delays_past(reference, bounds, missing_below=0.0):
     # made-up captures: each edge's CK to Q grows as the pulse narrows past its bound, and below
     # missing_below ns the second capture does not settle

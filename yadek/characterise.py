@@ -34,6 +34,26 @@ def full_swing(slew_ns):
     return slew_ns / 0.6 * NS
 
 
+# the captures of the flip-flops' maximum CK transition search; the second and the fourth keep Q
+KEEP_SEQUENCE = (0, 0, 1, 1, 0)
+
+
+def captures_hold(values, bits, copies, vdd):
+    # every copy's Q and QN within LEVEL of their rails at each sample after a fall of CK, and, through each
+    # capture that keeps Q, Q and QN on their own side of VDD/2 at their worst
+    margin = LEVEL * vdd
+    for j in range(copies):
+        for k, bit in enumerate(bits):
+            if abs(values[f"q{j}_{k}"] - bit * vdd) >= margin or abs(values[f"qn{j}_{k}"] - (1 - bit) * vdd) >= margin:
+                return False
+            if k and bit == bits[k - 1]:
+                q_worst = values[f"q{j}_{k}_min"] if bit else values[f"q{j}_{k}_max"]
+                qn_worst = values[f"qn{j}_{k}_max"] if bit else values[f"qn{j}_{k}_min"]
+                if (q_worst > vdd / 2) != bool(bit) or (qn_worst > vdd / 2) == bool(bit):
+                    return False
+    return True
+
+
 def waveform(name, node, start, edges, vdd):
     # a PWL source that starts at start (0 or 1) and ramps to the other rail at each (time, slew_ns);
     # the ramps add, so that two edges closer than a ramp make a pulse that stops short of the rail
@@ -295,6 +315,9 @@ class TspcFlop(Cell):
     # the maximum CK transition is searched at the period of 20 MHz, the lowest working frequency that the
     # specification allows: the longer CK stays high, the more its dynamic nodes leak before a slow fall
     transition_period = 50 * NS
+    # the search's largest time step is the full CK ramp over this count, and ngspice shortens it where the
+    # outputs move; with 200 every maximum CK transition came out the same
+    transition_steps = 50
     # constraints and pulse widths are taken with 50 ps edges on CK and D, at a 1 ps largest step
     data_slew = 0.05
     clock_slew = 0.05
@@ -380,41 +403,51 @@ class TspcFlop(Cell):
             rows.setdefault("q_energy_fall", []).append((fall_charge * vdd - load * PF * vdd ** 2) / PF)
         return rows
 
-    def captures(self, slew, data_phase, load=0.006, tag="check"):
-        # three edges capture 0, 1 and 0 with this CK slew, and D changes in the middle of each low or each
-        # high phase; Q and QN are sampled after every fall of CK, where a slow edge lets a precharging
-        # stage take the level that D brought while CK was high
+    def captures(self, slew, data_phase, tag="check"):
+        # five edges capture 0, 0, 1, 1, 0 with this CK slew, and D changes in the middle of the low or the
+        # high phase before each change. Two copies, one with the tables' smallest load on Q and QN and one
+        # with their middle load. A slow fall can let a precharging stage take the level that D brought
+        # while CK was high, so Q and QN are sampled after every fall; a slow rise can open two clocked
+        # stages at once, so through each capture that keeps Q both are read from the start of its rise to
+        # the start of the next
         vdd = self.vdd
         swing = full_swing(slew)
         period = self.transition_period
-        starts = [0.2 * NS + k * period for k in range(3)]
+        bits = KEEP_SEQUENCE
+        starts = [0.2 * NS + k * period for k in range(len(bits))]
         middle = 0.75 * period if data_phase == "low" else 0.25 * period + swing / 2
-        data = [(t + middle, self.data_slew) for t in starts[:2]]
+        data = [(starts[k - 1] + middle, self.data_slew) for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
         edges = []
         for t in starts:
             edges += [(t, slew), (t + period / 2, slew)]
         body = waveform("CK", "ck", 0, edges, vdd) + waveform("D", "d", 0, data, vdd)
-        body += self.instance(0, "q", "qn", "ck", "d") + f"CQ q 0 {load}p\nCQN qn 0 {load}p\n"
         stop = starts[-1] + period
-        samples = [t + period / 2 + swing + 0.3 * NS for t in starts]
-        # only levels are read, so long runs with slow edges take a coarser step
-        commands = [tran(stop, max(self.search_step, swing / 200))]
+        commands = [tran(stop, max(self.search_step, swing / self.transition_steps))]
         names = []
-        for k, t in enumerate(samples):
-            commands += [f"meas tran q{k} find v(q) at={t}", f"meas tran qn{k} find v(qn) at={t}"]
-            names += [f"q{k}", f"qn{k}"]
+        loads = (self.loads[0], self.loads[2])
+        for j, load in enumerate(loads):
+            body += self.instance(j, f"q{j}", f"qn{j}", "ck", "d") + f"CQ{j} q{j} 0 {load}p\nCQN{j} qn{j} 0 {load}p\n"
+            for k, t in enumerate(starts):
+                sample = t + period / 2 + swing + 0.3 * NS
+                commands += [f"meas tran q{j}_{k} find v(q{j}) at={sample}",
+                             f"meas tran qn{j}_{k} find v(qn{j}) at={sample}"]
+                names += [f"q{j}_{k}", f"qn{j}_{k}"]
+                if k and bits[k] == bits[k - 1]:
+                    end = starts[k + 1] if k + 1 < len(starts) else stop
+                    for out in (f"q{j}", f"qn{j}"):
+                        commands += [f"meas tran {out}_{k}_max max v({out}) from={t} to={end}",
+                                     f"meas tran {out}_{k}_min min v({out}) from={t} to={end}"]
+                        names += [f"{out}_{k}_max", f"{out}_{k}_min"]
         values = self.simulate(tag, body, commands, names)
-        margin = LEVEL * vdd
-        return all(abs(values[f"q{k}"] - level * vdd) < margin and abs(values[f"qn{k}"] - (1 - level) * vdd) < margin
-                   for k, level in enumerate((0, 1, 0)))
+        return captures_hold(values, bits, len(loads), vdd)
 
     def max_transition(self):
-        # the slowest CK edge that still captures with D moving in either phase; where the slowest edge tried
-        # passes, that edge is the figure
+        # the slowest CK edge whose captures hold, as captures() judges them, with D moving in either phase;
+        # where the slowest edge tried passes, that edge is the figure
         count = iter(range(100))
 
         def passes(slew):
-            # the high phase fails first, and all() stops there
+            # the run with D moving in CK high goes first, and all() stops at the first failure
             return all(self.captures(slew, phase, tag=f"max_transition_{phase}_{next(count)}") for phase in ("high", "low"))
 
         low, high = self.slew_range

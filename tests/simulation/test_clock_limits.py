@@ -108,7 +108,7 @@ def test_outputs_hold_through_a_slow_ck_rise_that_keeps_q(tmp_path, cell, corner
     load = smallest_load(cell, corner)
     bits = [0, 0, 0, 1, 1, 1, 0, 0, 1, 1, 0, 0]
     rises, times, _, q, qn, vdd = run(tmp_path, "keep", cell, corner, period, slew, period / 2, bits,
-                                      period * 0.75, 10e-12, q_load=load, qn_load=load)
+                                      period * 0.75, 20e-12, q_load=load, qn_load=load)
     half = slew * 1e-9 / 0.6 / 2
     crossed = {}
     for k in range(1, len(bits)):
