@@ -49,7 +49,7 @@ What is measured
    * - minimum pulse width of CK
      - bisection on the width of the high and of the low phase, at 50 % and with 50 ps edges, in a 1 ns period whose other phase carries the change of D. The criterion is the push-out of the setups and holds: both captures (Q rising and Q falling) keep CK to Q within 10 % of the same edge at 50 % duty, and Q and QN are at their rails when CK next rises. Liberty carries the passing end plus 12 %, because ``signoff run`` judges a pulse whose edges take part of its width with a waveform of its own. Liberty carries one value for each phase, which holds at 50 ps edges
    * - maximum CK transition
-     - the slowest CK edge, up to 5 ns, at which the flip-flop still captures 0, 0, 1, 1 and 0 at a 50 ns period (20 MHz, the lowest working frequency that the specification allows), once with D changing in the middle of each CK low phase and once in the middle of each CK high phase, in both directions. Each run holds two copies, one with the tables' smallest load (1 fF) on Q and QN and one with their middle load (6 fF). Q and QN are sampled after every fall of CK, where a slow edge lets stage 2 precharge while stage 3 still evaluates, so a change of D during CK high can reach Q. Through each capture that keeps Q, from the start of its CK rise to the start of the next, Q and QN must stay on their own side of VDD/2: on a slow rise stage 3's clocked nMOS conducts while stage 2's clocked pMOS still holds Y high, so the floating node Z discharges and both outputs pulse. The largest step is a fiftieth of the CK ramp; with a two-hundredth the four figures came out the same
+     - the slowest CK edge, up to 5 ns, at which the flip-flop still captures 0, 0, 1, 1 and 0 at a 50 ns period (20 MHz, the lowest working frequency that the specification allows), once with D changing in the middle of each CK low phase and once in the middle of each CK high phase, in both directions. Each run holds two copies, one with the tables' smallest load (1 fF) on Q and QN and one with their middle load (6 fF). Q and QN are sampled after every fall of CK, where a slow edge lets stage 2 precharge while stage 3 still evaluates, so a change of D during CK high can reach Q. Through each capture that keeps Q, from the start of its CK rise to the start of the next, Q and QN must stay on their own side of VDD/2: on a slow rise of yadek_dfftspc_1 stage 3's clocked nMOS conducts while stage 2's clocked pMOS still holds Y high, so the floating node Z discharges and both outputs pulse. The largest step is a fiftieth of the CK ramp; in a scratch run at a two-hundredth, not committed, the four maximum CK transitions came out the same
 
 The divide-by-2/3 cells have no reset, so every run sets the stored state by ``.ic`` on the nets that hold it while CK is low (C1 = !Q1, C2 = !Q2 and Q in yadek_div23pt_1, Q1B, Z2 and Q in yadek_div23hd_1). The tables start in state 10, the one state in which the mode pin decides the next one, and take each entry as the slower of the two modes. In the tables CK stays high for 2 ns and low for 1 ns, so that every edge of Q has ended, within 10 % of its rail, before CK falls, and a table run in which one has not stops the characterisation.
 
