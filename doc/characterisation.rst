@@ -153,7 +153,7 @@ Stage 3 of a ratioed flip-flop holds its nMOS on CK at the narrowest width that 
 Checks of the characteriser
 ---------------------------
 
-``tests/test_characterise.py`` holds the characteriser's own tests: the bisection with its edge just inside each end of the bracket and with a bracket that never passes or never fails, the choice of the slowest of several delays in both orders, garbled and empty ngspice output, the divide-by-2 judgement on made-up waveforms, the buffer-into-flip-flop check just past its limit, the maximum CK transition with D failing in either phase first, its judgement of a capture that keeps Q with each output of either copy just past VDD/2, the extremes of one output unequal in both orders, a sample just off its rail after the fall and a missing measure, the pulse widths at 10 % push-out and just past it, with either capture the later one, an unsettled capture and a missing waveform, the dividers' table runs with an edge that ends after CK falls, and their leakage stops averaged in either order and refused off the model. ``tests/simulation/``, which ``make test`` runs after the build, compares figures with second simulations:
+``tests/test_characterise.py`` holds the characteriser's own tests: the bisection with its edge just inside each end of the bracket and with a bracket that never passes or never fails, the choice of the slowest of several delays in both orders, garbled and empty ngspice output, a deck that never sets ngspice's thread count still running on one thread, the divide-by-2 judgement on made-up waveforms, the buffer-into-flip-flop check just past its limit, the maximum CK transition with D failing in either phase first, its judgement of a capture that keeps Q with each output of either copy just past VDD/2, the extremes of one output unequal in both orders, a sample just off its rail after the fall and a missing measure, the pulse widths at 10 % push-out and just past it, with either capture the later one, an unsettled capture and a missing waveform, the dividers' table runs with an edge that ends after CK falls, and their leakage stops averaged in either order and refused off the model. ``tests/simulation/``, which ``make test`` runs after the build, compares figures with second simulations:
 
 * the flip-flop's CK to Q rise and fall at the middle of the typical table, against a deck driven by PULSE sources and measured by ``.measure`` at a 0.1 ps step (within 3 %; the two edges differ by 20 %, so a swapped edge shows);
 * the buffer's input capacitance, against the small-signal capacitance at 1 MHz averaged over 25 DC levels of A (within 15 %);

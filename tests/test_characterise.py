@@ -115,6 +115,13 @@ def test_ngspice_run_reads_its_results(tmp_path):
     assert spice.run(tmp_path / "run", deck, ["vb"], "case")["vb"] == pytest.approx(0.8, rel=1e-6)
 
 
+def test_ngspice_run_takes_one_thread_without_being_told(tmp_path):
+    # a deck whose own control block never sets num_threads still runs on one thread
+    deck = "* one thread\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho RESULT threads $num_threads\n.endc\n.end\n"
+    assert spice.run(tmp_path / "run", deck, ["threads"], "case")["threads"] == 1
+    assert (tmp_path / "run" / ".spiceinit").read_text().startswith(spice.spiceinit().read_text())
+
+
 def test_source_times_must_rise():
     with pytest.raises(SimulationError, match="not rising"):
         spice.ramp("X", "x", [(0.0, 0.0), (2e-9, 1.2), (1e-9, 0.0)])

@@ -84,7 +84,9 @@ def run(folder, deck, expected, where):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(spiceinit(), folder / ".spiceinit")
+    # the kit's start-up file, and one thread whatever the deck: ngspice's own default is more than one,
+    # and two such runs on two cores spin against each other
+    (folder / ".spiceinit").write_text(spiceinit().read_text() + "\nset num_threads=1\n")
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     environment.setdefault("PDK_ROOT", str(kit_folder(KIT).parent))
