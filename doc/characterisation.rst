@@ -48,8 +48,10 @@ What is measured
      - bisection on the data edge's time to CK, against a 10 % push-out of CK to Q from a run with D settled, with 50 ps edges on CK and D, at a 10 ps largest step. Liberty carries one value for each, which holds at 50 ps CK and data edges. Faster edges need a longer hold of D falling than Liberty gives
    * - minimum pulse width of CK
      - bisection on the width of the high and of the low phase, at 50 % and with 50 ps edges, in a 1 ns period whose other phase carries the change of D. The criterion is the push-out of the setups and holds: both captures (Q rising and Q falling) keep CK to Q within 10 % of the same edge at 50 % duty, and Q and QN are at their rails when CK next rises. Liberty carries the passing end plus 12 %, because ``signoff run`` judges a pulse whose edges take part of its width with a waveform of its own. Liberty carries one value for each phase, which holds at 50 ps edges
-   * - maximum CK transition
+   * - maximum CK transition of the flip-flops
      - the slowest CK edge, up to 5 ns, at which the flip-flop still captures 0, 0, 1, 1 and 0 at a 50 ns period (20 MHz, the lowest working frequency that the specification allows), once with D changing in the middle of each CK low phase and once in the middle of each CK high phase, in both directions. Each run holds two copies, one with the tables' smallest load (1 fF) on Q and QN and one with their middle load (6 fF). Q and QN are sampled after every fall of CK, where a slow edge lets stage 2 precharge while stage 3 still evaluates, so a change of D during CK high can reach Q. Through each capture that keeps Q, from the start of its CK rise to the start of the next, Q and QN must stay on their own side of VDD/2: on a slow rise of yadek_dfftspc_1 stage 3's clocked nMOS conducts while stage 2's clocked pMOS still holds Y high, so the floating node Z discharges and both outputs pulse. The largest step is a fiftieth of the CK ramp; in a scratch run at a two-hundredth, not committed, the four maximum CK transitions came out the same
+   * - maximum CK transition of the dividers
+     - the slowest CK edge, up to 5 ns, at which both modes still follow the model through six edges from state 10, at a 50 ns period with 50 % duty, as in the flip-flops' search. Each run holds four copies: each mode with the tables' smallest load (1 fF) on Q and with their largest (24 fF). In every cycle, from the start of a CK rise to the start of the next, Q must cross VDD/2 exactly once where the model changes Q, in the model's direction and before CK starts to fall, and never where the model keeps Q. Q must also be within 10 % of the model's rail 0.3 ns after each fall of CK has ended and when CK next starts to rise. A slow rise lets a stage begin to evaluate while its input still moves, and a long CK high phase lets that stage discharge far enough for Q to fall back, or to move again at the fall of CK. The largest step is a fiftieth of the CK ramp and at least 50 ps. In scratch runs, not committed, at a two-hundredth of the ramp and at least 10 ps, and at the committed step with a copy for each of the five loads of the tables, every edge tried passed or failed as at the committed step with two loads, so the four figures came out the same
 
 The divide-by-2/3 cells have no reset, so every run sets the stored state by ``.ic`` on the nets that hold it while CK is low (C1 = !Q1, C2 = !Q2 and Q in yadek_div23pt_1, Q1B, Z2 and Q in yadek_div23hd_1). The tables start in state 10, the one state in which the mode pin decides the next one, and take each entry as the slower of the two modes. In the tables CK stays high for 2 ns and low for 1 ns, so that every edge of Q has ended, within 10 % of its rail, before CK falls, and a table run in which one has not stops the characterisation.
 
@@ -64,7 +66,7 @@ The clock buffer's output transition into four flip-flop CK pins, at its slowest
 Results
 -------
 
-From ``python3 -m yadek.characterise`` with 6 workers on the commit that held the outputs of each capture that keeps Q in the flip-flops' transition search: 849 ngspice runs in 6.4 minutes of wall time (yadek_dfftspc_1 91 and yadek_dffetspc_1 93 at typ_1p20V_25C, and 92 and 76 at slow_1p08V_125C, yadek_buf_4 and yadek_inv_1 7 each, yadek_nand2_1 and yadek_nor2_1 12 each, yadek_tie_1 1, yadek_div23pt_1 83 at typ_1p20V_25C and 85 at slow_1p08V_125C, yadek_div23hd_1 125 and 126), within the budget of 1,500 runs. The table below holds the first two cells; ``doc/cells.rst`` gives every cell. Delays are at the middle of the tables (0.04 ns input transition, 6 fF load for the flip-flop and 12 fF for the buffer).
+From ``python3 -m yadek.characterise`` with 8 workers on the commit that judged the dividers' Q through every cycle in their transition search: 815 ngspice runs in 4.1 minutes of wall time (yadek_dfftspc_1 90 and yadek_dffetspc_1 92 at typ_1p20V_25C, and 91 and 76 at slow_1p08V_125C, yadek_buf_4 and yadek_inv_1 7 each, yadek_nand2_1 and yadek_nor2_1 12 each, yadek_tie_1 1, yadek_div23pt_1 77 and yadek_div23hd_1 117 at each corner), within the budget of 1,500 runs. The table below holds the first two cells and the dividers' maximum CK transitions; ``doc/cells.rst`` gives every cell. Delays are at the middle of the tables (0.04 ns input transition, 6 fF load for the flip-flop and 12 fF for the buffer).
 
 .. list-table::
    :header-rows: 1
@@ -93,6 +95,12 @@ From ``python3 -m yadek.characterise`` with 6 workers on the commit that held th
    * - yadek_dffetspc_1 maximum CK transition (ns)
      - 4.79
      - 5.0 (the slowest edge tried)
+   * - yadek_div23pt_1 maximum CK transition (ns)
+     - 1.78
+     - 3.62
+   * - yadek_div23hd_1 maximum CK transition (ns)
+     - 1.81
+     - 3.54
    * - yadek_dfftspc_1 capacitance of CK / D (fF)
      - 4.36 / 1.92
      - 4.18 / 1.85
@@ -109,7 +117,7 @@ From ``python3 -m yadek.characterise`` with 6 workers on the commit that held th
      - 32.3
      - 45.3
 
-The maximum CK transition of yadek_dfftspc_1 is set at both corners by Q of the 1 fF copy in the capture that keeps Q low, which rises to 0.47 VDD with a 2.2 ns edge at typ_1p20V_25C and to 0.49 VDD with a 4.39 ns edge at slow_1p08V_125C (scratch runs of the search's deck, not committed). That of yadek_dffetspc_1 is set at typ_1p20V_25C by a change of D while CK is high; at slow_1p08V_125C it still captures with a 5 ns CK edge, so there the figure is the slowest edge tried rather than a measured limit. The leakage of yadek_dfftspc_1 depends on what its dynamic nodes hold. Four states of each corner come from the transient, and one of them (CK high, D low, Q high) reads -153 pW at typ_1p20V_25C and -445 pW at slow_1p08V_125C, because a node left above VDD by the fall of D is still discharging into the supply during the measurement.
+The maximum CK transition of yadek_dfftspc_1 is set at both corners by Q of the 1 fF copy in the capture that keeps Q low, which rises to 0.47 VDD with a 2.2 ns edge at typ_1p20V_25C and to 0.49 VDD with a 4.39 ns edge at slow_1p08V_125C (scratch runs of the search's deck, not committed). That of yadek_dffetspc_1 is set at typ_1p20V_25C by a change of D while CK is high; at slow_1p08V_125C it still captures with a 5 ns CK edge, so there the figure is the slowest edge tried rather than a measured limit. Above each divider's figure, the next edge that its search tries fails because Q leaves the level of the last rise and comes back, at the fall of CK or, in yadek_div23hd_1, late in CK high. The failing copies are divide-by-3 at both loads for yadek_div23pt_1 at typ_1p20V_25C (1.81 ns), both modes with 24 fF at slow_1p08V_125C (3.70 ns), every copy but divide-by-3 with 1 fF for yadek_div23hd_1 at typ_1p20V_25C (1.85 ns), and divide-by-2 with 24 fF at slow_1p08V_125C (3.62 ns). These were read from the waveforms of that characterisation's own search runs. The leakage of yadek_dfftspc_1 depends on what its dynamic nodes hold. Four states of each corner come from the transient, and one of them (CK high, D low, Q high) reads -153 pW at typ_1p20V_25C and -445 pW at slow_1p08V_125C, because a node left above VDD by the fall of D is still discharging into the supply during the measurement.
 
 Static current of the ratioed cells
 -----------------------------------
@@ -153,7 +161,7 @@ Stage 3 of a ratioed flip-flop holds its nMOS on CK at the narrowest width that 
 Checks of the characteriser
 ---------------------------
 
-``tests/test_characterise.py`` holds the characteriser's own tests: the bisection with its edge just inside each end of the bracket and with a bracket that never passes or never fails, the choice of the slowest of several delays in both orders, garbled and empty ngspice output, a deck that never sets ngspice's thread count still running on one thread, the divide-by-2 judgement on made-up waveforms, the buffer-into-flip-flop check just past its limit, the maximum CK transition with D failing in either phase first, its judgement of a capture that keeps Q with each output of either copy just past VDD/2, the extremes of one output unequal in both orders, a sample just off its rail after the fall and a missing measure, the pulse widths at 10 % push-out and just past it, with either capture the later one, an unsettled capture and a missing waveform, the dividers' table runs with an edge that ends after CK falls, and their leakage stops averaged in either order and refused off the model. ``tests/simulation/``, which ``make test`` runs after the build, compares figures with second simulations:
+``tests/test_characterise.py`` holds the characteriser's own tests: the bisection with its edge just inside each end of the bracket and with a bracket that never passes or never fails, the choice of the slowest of several delays in both orders, garbled and empty ngspice output, a deck that never sets ngspice's thread count still running on one thread, the divide-by-2 judgement on made-up waveforms, the buffer-into-flip-flop check just past its limit, the maximum CK transition with D failing in either phase first and each edge tried run once, its judgement of a capture that keeps Q with each output of either copy just past VDD/2, the extremes of one output unequal in both orders, a sample just off its rail after the fall and a missing measure, the pulse widths at 10 % push-out and just past it, with either capture the later one, an unsettled capture and a missing waveform, the dividers' judgement of Q through every cycle on made-up waveforms (a Q that follows the model, one that counts the other ratio, one that falls back in CK high and rises again at the fall, a pulse just short of and just past VDD/2 where the model keeps Q, edges just before and just after the start of the fall, a sample just off its rail, the wrong level at the start, and a waveform short of the run or of unequal length), their search run failing wherever any one of its four copies fails, the dividers' table runs with an edge that ends after CK falls, and their leakage stops averaged in either order and refused off the model. ``tests/simulation/``, which ``make test`` runs after the build, compares figures with second simulations:
 
 * the flip-flop's CK to Q rise and fall at the middle of the typical table, against a deck driven by PULSE sources and measured by ``.measure`` at a 0.1 ps step (within 3 %; the two edges differ by 20 %, so a swapped edge shows);
 * the buffer's input capacitance, against the small-signal capacitance at 1 MHz averaged over 25 DC levels of A (within 15 %);
@@ -162,7 +170,7 @@ Checks of the characteriser
 * the header divider's charge through the header (in divide-by-3) and through the clamp (while it drains the virtual supply after MC rises), measured by the benches' 0 V sources inside the cell, against a run in which the header and the clamp draw from supplies of their own (within 2 %).
 * the flip-flops' CK limits (``test_clock_limits.py``): at the Liberty's maximum CK transition, a 50 ns period and D changing a quarter period after each rising edge, Q keeps the captured level through 11 cycles; at the same transition with D changing in the middle of CK low and 1 fF on Q and QN, each capture that keeps Q leaves both outputs on their own side of VDD/2 from the start of its CK rise to the start of the next; at the Liberty's minimum high and low pulse in a 1 ns period, every capture keeps CK to Q within 10 % of the same edge at 50 % duty and reaches its rail before the next edge, at both corners;
 * each flip-flop output against the other's load (``test_output_loads.py``): Q or QN at 6 fF and the other output at 1 and 24 fF, delay and transition within 5 % or 2 ps of the table at 40 ps, at both corners;
-* the dividers' largest table entry at an 8 ns period, and every leakage state against a second clocked run from the operating point (within a factor of 1.35 and of the same sign), in ``test_divider_conditions.py``, at both corners.
+* the dividers' largest table entry at an 8 ns period, every leakage state against a second clocked run from the operating point (within a factor of 1.35 and of the same sign), and Q at the Liberty's maximum CK transition on both edges of a 50 ns PULSE clock, with 1 and 24 fF, in both modes, from the operating point: after three lead-in cycles every crossing of VDD/2 by Q in cycles 4 to 12 must be the model's, from a state that matches Q; in ``test_divider_conditions.py``, at both corners.
 
 Specification benches
 ---------------------

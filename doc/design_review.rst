@@ -242,3 +242,8 @@ Defects found after the first release's cells
      - high
      - The transition search holds both outputs of each keeping capture on their side of VDD/2.
      - ``tests/simulation/test_clock_limits.py``
+   * - 35
+     - At 20 MHz and the Liberty's CK transition, both dividers put extra edges on Q.
+     - high
+     - The dividers' transition search runs at 50 ns with 1 and 24 fF on Q and counts every crossing of VDD/2.
+     - ``tests/simulation/test_divider_conditions.py``

@@ -798,3 +798,180 @@ def test_divider_leakage_stops_once_in_each_state_of_divide_by_2():
     assert len(stops) == 10
     assert sorted(r for ck, mode, r in stops if ck and mode) == [6, 7]
     assert sorted(r for ck, mode, r in stops if ck and not mode) == [6, 7, 8]
+
+
+# the dividers' maximum CK transition: Q judged through every cycle
+
+NS = 1e-9
+RISES = [0.2 * NS + k * 50 * NS for k in range(6)]
+FALLS = [t + 25 * NS for t in RISES]
+# divide-by-3 from state 10: Q keeps at the first and the fourth edge
+BY_3 = [0, 1, 0, 0, 1, 0]
+
+
+def made_up_q(expected, first=0, vdd=1.2, extra=(), delay=0.3 * NS, step=0.1 * NS):
+    # Q that takes the model's level delay after the start of each rise, over a 50 ps ramp; extra adds
+    # (start, end, volts) bumps of a 50 ps ramp up and down to Q
+    stop = RISES[-1] + 50 * NS
+    times = [k * step for k in range(int(stop / step) + 1)]
+
+    def base(t):
+        level = first
+        for start, bit in zip(RISES, expected):
+            if t >= start + delay + 50e-12:
+                level = bit
+            elif t > start + delay:
+                level = level + (bit - level) * (t - start - delay) / 50e-12
+                break
+            else:
+                break
+        return level * vdd
+
+    def bump(t):
+        total = 0.0
+        for start, end, volts in extra:
+            if start <= t <= end:
+                total += volts * min(1.0, (t - start) / 50e-12, (end - t) / 50e-12)
+        return total
+
+    edges = sorted({t for start in RISES for t in (start + delay, start + delay + 50e-12)}
+                   | {t for start, end, _ in extra for t in (start, start + 50e-12, end - 50e-12, end)})
+    times = sorted(set(times) | {t for t in edges if 0 <= t <= stop})
+    return times, [base(t) + bump(t) for t in times]
+
+
+def follows(times, q, expected=BY_3, first=0, vdd=1.2):
+    from yadek.characterise import q_follows
+
+    return q_follows(times, q, RISES, FALLS, expected, first, vdd, 0.3 * NS)
+
+
+def test_q_that_follows_the_model_passes():
+    from yadek.characterise import divider_outputs
+
+    assert divider_outputs((1, 0), [0] * 6) == BY_3
+    assert follows(*made_up_q(BY_3))
+    assert follows(*made_up_q([1, 0, 1, 0, 1, 0]), expected=[1, 0, 1, 0, 1, 0])
+
+
+def test_q_against_another_count_fails():
+    assert not follows(*made_up_q([1, 0, 1, 0, 1, 0]))
+    assert not follows(*made_up_q(BY_3), expected=[1, 0, 1, 0, 1, 0])
+
+
+def test_q_that_falls_back_while_ck_is_high_and_rises_again_at_the_fall_fails():
+    # the fault of a slow CK edge at 20 MHz: a changing cycle with three edges where the model has one;
+    # sampled after the fall, this Q is right
+    rise = RISES[1]
+    back = [(rise + 4 * NS, FALLS[1] + 0.2 * NS, -1.2)]
+    assert not follows(*made_up_q(BY_3, extra=back))
+
+
+@pytest.mark.parametrize("cycle, inside, outside", [(0, 0.599, 0.601), (3, 0.599, 0.601), (5, 0.599, 0.601)])
+def test_pulse_where_the_model_keeps_q_just_past_half_the_supply_fails(cycle, inside, outside):
+    # a pulse away from Q's level in the high phase of a cycle that keeps Q low (0 and 3) or after Q has
+    # fallen (5), just short of VDD/2 and just past it
+    at = RISES[cycle] + 5 * NS
+    assert follows(*made_up_q(BY_3, extra=[(at, at + 2 * NS, inside)]))
+    assert not follows(*made_up_q(BY_3, extra=[(at, at + 2 * NS, outside)]))
+
+
+def test_q_edge_just_before_the_fall_starts_passes_and_just_after_fails():
+    # every edge of Q comes 50 ps before the start of the fall, or 50 ps after it
+    assert follows(*made_up_q(BY_3, delay=25 * NS - 0.1 * NS))
+    assert not follows(*made_up_q(BY_3, delay=25 * NS + 0.05 * NS))
+
+
+@pytest.mark.parametrize("where", ["after_fall", "end_of_cycle"])
+def test_q_just_off_its_rail_at_a_sample_fails(where):
+    # a dip of Q from its high rail over the sample after the fall of cycle 1, or at the start of rise 2;
+    # 10 % of the supply from the rail fails, and just inside passes
+    t = FALLS[1] + 0.3 * NS if where == "after_fall" else RISES[2]
+    window = (t - 0.2 * NS, t + 0.2 * NS)
+    assert not follows(*made_up_q(BY_3, extra=[(*window, -0.121)]))
+    assert follows(*made_up_q(BY_3, extra=[(*window, -0.119)]))
+
+
+def test_q_that_starts_at_the_other_level_fails():
+    times, q = made_up_q(BY_3)
+    assert not follows(times, [1.2 - v if t < RISES[0] else v for t, v in zip(times, q)])
+
+
+def test_q_waveform_short_of_the_run_or_garbled_fails():
+    from yadek.characterise import q_follows
+
+    times, q = made_up_q(BY_3)
+    cut = [t for t in times if t < RISES[-1] + 10 * NS]
+    with pytest.raises(SimulationError, match="does not reach"):
+        follows(cut, q[:len(cut)])
+    with pytest.raises(SimulationError, match="does not reach"):
+        follows(times, q[:-1])
+    with pytest.raises(SimulationError, match="one fall and one model level"):
+        q_follows(times, q, RISES, FALLS, BY_3[:-1], 0, 1.2, 0.3 * NS)
+    with pytest.raises(SimulationError):
+        follows([], [])
+
+
+def divider_search_run(cell, tmp_path, monkeypatch, wrong=None):
+    # cycles() against made-up waveforms: each copy follows its mode's count, but for copy wrong, whose Q
+    # returns to its old level in the high phase of its second cycle
+    from yadek.characterise import divider_outputs
+
+    def simulate(tag, body, commands, results):
+        columns = []
+        for c, mode in enumerate((0, 0, 1, 1)):
+            expected = divider_outputs(cell.start, [mode] * cell.edges, cell.header)
+            extra = [(RISES[1] + 4 * NS, FALLS[1] + 0.2 * NS, -1.2 if expected[1] else 1.2)] if c == wrong else []
+            times, q = made_up_q(expected, extra=extra)
+            columns.append(q)
+        folder = tmp_path / tag
+        folder.mkdir()
+        (folder / "wave.txt").write_text("".join(" ".join(f"{v:.9e}" for v in row) + "\n"
+                                                 for row in zip(times, *columns)))
+        simulate.decks.append(body + "".join(commands))
+        return {}
+
+    simulate.decks = []
+    monkeypatch.setattr(cell, "simulate", simulate)
+    monkeypatch.setattr(cell, "folder", lambda tag: tmp_path / tag)
+    return simulate
+
+
+@pytest.mark.parametrize("wrong", [None, 0, 1, 2, 3])
+@pytest.mark.parametrize("name, recipe", [("yadek_div23pt_1", "Divider"), ("yadek_div23hd_1", "HeaderDivider")])
+def test_divider_search_run_fails_where_any_copy_fails(tmp_path, monkeypatch, name, recipe, wrong):
+    from yadek import characterise
+
+    cell = getattr(characterise, recipe)(name, "typ_1p20V_25C")
+    simulate = divider_search_run(cell, tmp_path, monkeypatch, wrong)
+    assert cell.cycles(1.0, "check") == (wrong is None)
+    deck = simulate.decks[0]
+    # both modes, each with the smallest and the largest load of the tables, at a 50 ns period
+    assert [line.split()[3] for line in deck.splitlines() if line.startswith("CQ")] == ["0.001p", "0.024p"] * 2
+    assert "VM0 m0 0 0" in deck and f"VM1 m1 0 {cell.vdd}" in deck
+    assert cell.transition_period == 50 * NS
+
+
+@pytest.mark.parametrize("limit", [0.7, 2.5, 6.0])
+def test_divider_maximum_transition_is_the_slowest_passing_edge(monkeypatch, limit):
+    from yadek.characterise import Divider
+
+    cell = Divider("yadek_div23pt_1", "typ_1p20V_25C")
+    monkeypatch.setattr(cell, "cycles", lambda slew, tag: slew <= limit)
+    found = cell.max_transition()
+    if limit >= cell.slew_range[1]:
+        assert found == cell.slew_range[1]
+    else:
+        assert found <= limit and found == pytest.approx(limit, rel=0.03)
+
+
+@pytest.mark.parametrize("limit", [0.7, 6.0])
+def test_maximum_transition_runs_each_transition_once(limit):
+    # the slowest edge is tried first and again as the bracket's end; it runs once
+    from yadek.characterise import slowest_passing
+
+    tried = []
+    found = slowest_passing(lambda slew: tried.append(slew) or slew <= limit, 0.02, 5.0, "made-up search")
+    assert len(tried) == len(set(tried))
+    assert len(tried) == (1 if limit >= 5.0 else 10)
+    assert found == (5.0 if limit >= 5.0 else pytest.approx(limit, rel=0.03))

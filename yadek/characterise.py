@@ -54,6 +54,57 @@ def captures_hold(values, bits, copies, vdd):
     return True
 
 
+def slowest_passing(passes, low, high, where):
+    # the maximum transition: high where it passes, else the log bisection between low and high; each
+    # transition is run once
+    seen = {}
+
+    def once(slew):
+        if slew not in seen:
+            seen[slew] = passes(slew)
+        return seen[slew]
+
+    if once(high):
+        return high
+    return bisect(once, low, high, STEPS, scale="log", where=where)
+
+
+def level_at(times, values, t):
+    # a waveform's value at t, linear between its points; t must lie inside the run
+    if not times or len(times) != len(values) or not times[0] <= t <= times[-1]:
+        raise SimulationError(f"the waveform does not reach {t:.4e} s")
+    k = next(i for i in range(1, len(times)) if times[i] >= t) if t > times[0] else 1
+    t0, t1 = times[k - 1], times[k]
+    return values[k - 1] if t1 == t0 else values[k - 1] + (values[k] - values[k - 1]) * (t - t0) / (t1 - t0)
+
+
+def q_follows(times, q, rises, falls, expected, first, vdd, settle):
+    # Q of a clocked run against the model. CK starts to rise at rises[k] and to fall at falls[k], and the
+    # model takes Q from first to expected[k] at rise k. Where it changes Q, Q crosses VDD/2 once, in its
+    # direction, between the start of that rise and the start of the fall; Q crosses it nowhere else. Q is
+    # within LEVEL of the model's rail settle after the start of each fall and at the start of the next rise
+    if len(expected) != len(rises) or len(falls) != len(rises) or not rises:
+        raise SimulationError("q_follows needs one fall and one model level for each rise")
+    ends = list(rises[1:]) + [times[-1] if times else 0.0]
+    for k, level in enumerate(expected):
+        for t in (falls[k] + settle, ends[k]):
+            if abs(level_at(times, q, t) - level * vdd) >= LEVEL * vdd:
+                return False
+    if (level_at(times, q, times[0]) > vdd / 2) != bool(first):
+        return False
+    bounds = [times[0]] + [t for pair in zip(rises, falls) for t in pair] + [times[-1] + 1.0]
+    due = [[]]
+    for k, level in enumerate(expected):
+        previous = expected[k - 1] if k else first
+        due += [[] if level == previous else [+1 if level else -1], []]
+    found = [[] for _ in due]
+    for direction in (+1, -1):
+        for t in crossings(times, q, vdd / 2, direction):
+            half = next(i for i in range(len(due)) if bounds[i] <= t < bounds[i + 1])
+            found[half].append((t, direction))
+    return [[direction for _, direction in sorted(half)] for half in found] == due
+
+
 def waveform(name, node, start, edges, vdd):
     # a PWL source that starts at start (0 or 1) and ramps to the other rail at each (time, slew_ns);
     # the ramps add, so that two edges closer than a ramp make a pulse that stops short of the rail
@@ -450,10 +501,7 @@ class TspcFlop(Cell):
             # the run with D moving in CK high goes first, and all() stops at the first failure
             return all(self.captures(slew, phase, tag=f"max_transition_{phase}_{next(count)}") for phase in ("high", "low"))
 
-        low, high = self.slew_range
-        if passes(high):
-            return high
-        return bisect(passes, low, high, STEPS, scale="log", where=f"{self.name} CK maximum transition")
+        return slowest_passing(passes, *self.slew_range, where=f"{self.name} CK maximum transition")
 
     def single_edge(self, data_edges, start_q, tag):
         # one capturing CK edge at t_edge after the state start_q is set; returns the CK to Q delay or None
@@ -695,7 +743,12 @@ class Divider(Cell):
     slew_range = (0.02, 5.0)
     clock_slew = 0.05
     mode_slew = 0.05
+    # the maximum CK transition is searched at 20 MHz, as the flip-flops' is: the longer CK stays high
+    # after a slow rise, the further a stage that began to evaluate while its input still moved discharges
     edges = 6
+    transition_period = 50 * NS
+    transition_steps = 50
+    transition_floor = 50e-12
     # the state before the first edge, 10, is the one in which the mode pin decides the next state;
     # power_up is the state that the start nets of the sign-off configuration give
     start = (1, 0)
@@ -875,25 +928,38 @@ class Divider(Cell):
         good, bad = self.window_range
         return bisect(passes, good, bad, STEPS, where=f"{self.name} {kind} of the mode pin {data}")
 
+    def cycles(self, slew, tag):
+        # six CK edges from the start state, in each mode with the tables' smallest and largest load on Q
+        vdd = self.vdd
+        swing = full_swing(slew)
+        period = self.transition_period
+        rises = [0.2 * NS + k * period for k in range(self.edges)]
+        falls = [t + period / 2 for t in rises]
+        clock = [edge for pair in zip(rises, falls) for edge in ((pair[0], slew), (pair[1], slew))]
+        body = waveform("CK", "ck", 0, clock, vdd)
+        copies = [(mode, load) for mode in (0, 1) for load in (self.loads[0], self.loads[-1])]
+        for mode in (0, 1):
+            body += f"VM{mode} m{mode} 0 {mode * vdd}\n"
+        for c, (mode, load) in enumerate(copies):
+            body += self.instance(c, f"q{c}", "ck", f"m{mode}", self.start) + f"CQ{c} q{c} 0 {load}p\n"
+        stop = rises[-1] + period
+        outputs = " ".join(f"v(q{c})" for c in range(len(copies)))
+        commands = [tran(stop, max(self.transition_floor, swing / self.transition_steps)), "set wr_singlescale",
+                    f"wrdata wave.txt {outputs}"]
+        self.simulate(tag, body, commands, [])
+        times, *outputs = read_columns(self.folder(tag) / "wave.txt", len(copies))
+        return all(q_follows(times, q, rises, falls, divider_outputs(self.start, [mode] * self.edges, self.header),
+                             self.start[1], vdd, swing + 0.3 * NS) for q, (mode, _) in zip(outputs, copies))
+
     def max_transition(self):
-        # the slowest CK edge with which both modes still count from the start state
+        # the slowest CK edge with which every copy of cycles() follows the model; where the slowest edge
+        # tried passes, that edge is the figure
         counter = iter(range(100))
 
         def passes(slew):
-            period = max(self.period, 2 * full_swing(slew) + NS)
-            starts = self.starts(self.edges, period)
-            clock = []
-            for t in starts:
-                clock += [(t, slew), (t + period / 2, slew)]
-            samples = [t + period / 2 + full_swing(slew) + 0.3 * NS for t in starts]
-            return all(self.follows(clock, mode, [], [mode] * self.edges, samples,
-                                    f"max_transition_{mode}_{next(counter)}", step=max(0.5e-12, full_swing(slew) / 200))
-                       for mode in (0, 1))
+            return self.cycles(slew, f"max_transition_{next(counter)}")
 
-        low, high = self.slew_range
-        if passes(high):
-            return high
-        return bisect(passes, low, high, STEPS, scale="log", where=f"{self.name} CK maximum transition")
+        return slowest_passing(passes, *self.slew_range, where=f"{self.name} CK maximum transition")
 
     def capacitance(self):
         # CK toggles in divide-by-2 and the mode pin toggles with CK held low, each through a sense source

@@ -125,13 +125,14 @@ def test_leakage_states_from_a_clocked_run(tmp_path, cell, corner):
     assert not far, f"{cell} at {corner}: Liberty against the clocked run, in pW: {far}"
 
 
-def ck_transition_and_smallest_load(cell, corner):
-    # the CK pin's max_transition in ns, and the first load of the Q tables in farads
+def ck_transition_and_loads(cell, corner):
+    # the CK pin's max_transition in ns, and the smallest and the largest load of the Q tables in farads
     group = cell_group(cell, corner)
     ck = next(p for p in group[3] if p[0] == "pin" and p[1] == ["CK"])
     pin = next(p for p in group[3] if p[0] == "pin" and p[1] == ["Q"])
     table = next(t for t in next(t for t in pin[3] if t[0] == "timing")[3] if t[0] == "cell_rise")
-    return float(ck[2]["max_transition"]), float(table[2]["index_2"][0].split(",")[0]) * 1e-12
+    loads = [float(v) * 1e-12 for v in table[2]["index_2"][0].split(",")]
+    return float(ck[2]["max_transition"]), (loads[0], loads[-1])
 
 
 def q_edges(times, q, vdd, bounds):
@@ -150,35 +151,41 @@ def q_edges(times, q, vdd, bounds):
 @pytest.mark.parametrize("cell", DIVIDERS)
 def test_q_edges_at_the_maximum_ck_transition_and_20_mhz(tmp_path, cell, corner, mode):
     # CK at the Liberty's maximum transition on both edges, a 50 ns period (20 MHz, the lowest working
-    # frequency) with 50 % duty, the mode pin held and the tables' smallest load on Q, from the operating
-    # point. After three lead-in cycles every crossing of VDD/2 by Q is counted in each cycle, from the start
-    # of a CK rise to the start of the next: the model's edge where it changes Q, and none where it keeps Q.
-    # The state at the end of the lead-in is not observable, so the cell passes if it follows the model from
-    # any state whose Q matches
+    # frequency) with 50 % duty, the mode pin held, and two copies with the tables' smallest and largest
+    # load on Q, from the operating point. After three lead-in cycles every crossing of VDD/2 by Q is
+    # counted in each cycle, from the start of a CK rise to the start of the next: the model's edge where it
+    # changes Q, and none where it keeps Q. The state at the end of the lead-in is not observable, so a copy
+    # passes if it follows the model from any state whose Q matches
     name = CORNERS[corner]
     vdd = name.vdd
-    slew, load = ck_transition_and_smallest_load(cell, corner)
+    slew, loads = ck_transition_and_loads(cell, corner)
     edge = slew * 1e-9 / 0.6
     period, lead, cycles = 50e-9, 3, 12
     first = 1e-9
     deck = spice.header(name, [netlist(cell)], f"{cell} at its maximum CK transition and 20 MHz")
     deck += (f"VDD vdd 0 {{vdd}}\nVCK ck 0 PULSE(0 {vdd} {first} {edge} {edge} {period / 2 - edge} {period})\n"
-             f"VM m 0 {mode * vdd}\nX1 q ck m vdd 0 {cell}\nCQ q 0 {load}\n")
+             f"VM m 0 {mode * vdd}\n")
+    for j, load in enumerate(loads):
+        deck += f"X{j} q{j} ck m vdd 0 {cell}\nCQ{j} q{j} 0 {load}\n"
     stop = first + cycles * period
-    commands = [f"tran 20p {stop:.6e} 0 20p", "set wr_singlescale", "wrdata wave.txt v(ck) v(q)"]
+    commands = [f"tran 20p {stop:.6e} 0 20p", "set wr_singlescale", "wrdata wave.txt v(q0) v(q1)"]
     spice.run(tmp_path / "edges", deck + spice.control(commands, []), [], f"{cell} at {corner}")
-    times, _, q = read_columns(tmp_path / "edges" / "wave.txt", 2)
+    times, *outputs = read_columns(tmp_path / "edges" / "wave.txt", 2)
     bounds = [first + k * period for k in range(lead, cycles)] + [stop]
-    seen = q_edges(times, q, vdd, bounds)
-    level = q[min(range(len(times)), key=lambda i: abs(times[i] - bounds[0]))] > vdd / 2
     header = DIVIDERS[cell] == "MC"
-    followed = []
-    for q1 in (0, 1):
-        state, due = (q1, int(level)), []
-        for _ in seen:
-            after = divider_next(*state, mode, header)
-            due.append([] if after[1] == state[1] else [+1 if after[1] else -1])
-            state = after
-        followed.append(due == seen)
-    assert any(followed), (f"{cell} at {corner}, {DIVIDERS[cell]} = {mode}, CK transition {slew} ns: crossings "
-                           f"of VDD/2 by Q in cycles {lead + 1} to {cycles} {seen}")
+    wrong = {}
+    for load, q in zip(loads, outputs):
+        seen = q_edges(times, q, vdd, bounds)
+        level = q[min(range(len(times)), key=lambda i: abs(times[i] - bounds[0]))] > vdd / 2
+        followed = []
+        for q1 in (0, 1):
+            state, due = (q1, int(level)), []
+            for _ in seen:
+                after = divider_next(*state, mode, header)
+                due.append([] if after[1] == state[1] else [+1 if after[1] else -1])
+                state = after
+            followed.append(due == seen)
+        if not any(followed):
+            wrong[f"{load * 1e15:g} fF"] = seen
+    assert not wrong, (f"{cell} at {corner}, {DIVIDERS[cell]} = {mode}, CK transition {slew} ns: crossings of VDD/2 "
+                       f"by Q in cycles {lead + 1} to {cycles} {wrong}")
